@@ -1,0 +1,30 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import spectrum
+import windows
+
+F0 = 30e9
+
+# first window of each pair (s)
+PLAN = {"high": 16.0e-9, "low": 33.6e-9}
+
+
+def analyse(path):
+    t, (vd,) = spectrum.read_wrdata(path, 1)
+    figures = {}
+    spurs = {}
+    drifts = {}
+    for mode, start in PLAN.items():
+        first, second, drifts[mode] = windows.pair(t, vd, F0, start)
+        figures[f"pout_{mode}_dbm"] = first["pout_dbm"]
+        spurs[mode] = max(first["spur_dbm"], second["spur_dbm"])
+    figures["spur_dbm"] = spectrum.worst(spurs, lowest=False)[1]
+    figures["drift_db"] = spectrum.worst(drifts, lowest=False)[1]
+    return figures
+
+
+if __name__ == "__main__":
+    windows.emit(analyse(windows.data_path("strap.txt")))

@@ -1,0 +1,25 @@
+strap: whole circuit with 50 pH cascode base straps, driven in both ranges at 30 GHz
+.include $ROOT/circuits/lodoubler.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/strap.spice
+
+vsup vsrc 0 pwl(0 0 1n {vdd})
+iiref 0 iref pwl(0 0 1n 100u)
+vrange rsrc 0 pwl(0 {vdd} 18.5n {vdd} 18.55n 0)
+
+venv env 0 pwl(0 0 1n 0 2n 1)
+bsp sp 0 v={0.4472*v(env)*sin(6.283185307179586*30e9*time)}
+bsn sn 0 v={-0.4472*v(env)*sin(6.283185307179586*30e9*time)}
+
+xfix vsrc rsrc sp sn iref vcc in_p in_n range out_p out_n fixture
+xdut in_p in_n out_p out_n vcc 0 iref range lodoubler_strap
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(out_p) v(out_n)
+tran 0.5p 35.8n 0 0.5p
+let vd = v(out_p) - v(out_n)
+wrdata strap.txt vd
+.endc
+.end

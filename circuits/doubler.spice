@@ -1,0 +1,33 @@
+* class-B push-push doubler with a common-base cascode
+
+.subckt doubler in_p in_n out cb gnd
+
+* pair, eight unit devices a side, collectors joined at cn
+* unit devices so that each side averages eight independent mismatch draws
+xqp1 cn in_p gnd gnd npn13G2 Nx=1
+xqp2 cn in_p gnd gnd npn13G2 Nx=1
+xqp3 cn in_p gnd gnd npn13G2 Nx=1
+xqp4 cn in_p gnd gnd npn13G2 Nx=1
+xqp5 cn in_p gnd gnd npn13G2 Nx=1
+xqp6 cn in_p gnd gnd npn13G2 Nx=1
+xqp7 cn in_p gnd gnd npn13G2 Nx=1
+xqp8 cn in_p gnd gnd npn13G2 Nx=1
+xqn1 cn in_n gnd gnd npn13G2 Nx=1
+xqn2 cn in_n gnd gnd npn13G2 Nx=1
+xqn3 cn in_n gnd gnd npn13G2 Nx=1
+xqn4 cn in_n gnd gnd npn13G2 Nx=1
+xqn5 cn in_n gnd gnd npn13G2 Nx=1
+xqn6 cn in_n gnd gnd npn13G2 Nx=1
+xqn7 cn in_n gnd gnd npn13G2 Nx=1
+xqn8 cn in_n gnd gnd npn13G2 Nx=1
+
+* cascode, Nx=8 keeps the 15 to 20 mA peaks under IKF
+xqc out cb cn gnd npn13G2 Nx=8
+
+* wire loads
+xwcn cn gnd cparasitic c=10f
+xwip in_p gnd cparasitic c=5f
+xwin in_n gnd cparasitic c=5f
+xwo out gnd cparasitic c=6f
+xwcb cb gnd cparasitic c=3f
+.ends doubler

@@ -1,0 +1,215 @@
+import math
+
+import numpy as np
+import pytest
+
+import band
+import chain
+import dcop
+import powerup
+import quiet
+import spectrum
+import windows
+
+STEP = 0.5e-12
+
+
+def write_wrdata(path, t, vectors):
+    columns = []
+    for values in vectors:
+        columns += [t, values]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+
+
+def amplitude_for_dbm(level):
+    return math.sqrt(2 * 100.0 * 10 ** ((level - 30) / 10))
+
+
+# largest_line_dbm
+
+def test_largest_line_finds_lone_tone():
+    t = np.arange(0, 4e-9, STEP)
+    v = 1e-3 * np.sin(2 * np.pi * 45e9 * t)
+    level, frequency = spectrum.largest_line_dbm(t, v, 0.0, 3.9e-9, 100.0, 200e9)
+    assert frequency == pytest.approx(45e9, rel=0.01)
+    assert level == pytest.approx(spectrum.dbm(1e-3, 100.0), abs=4.0)
+    assert level > spectrum.dbm(0.5e-3, 100.0)
+
+
+def test_largest_line_of_silence_is_floor():
+    t = np.arange(0, 4e-9, STEP)
+    level, _ = spectrum.largest_line_dbm(t, np.zeros_like(t), 0.0, 3.9e-9, 100.0, 200e9)
+    assert level == spectrum.FLOOR_DBM
+
+
+def test_largest_line_rejects_bad_span():
+    t = np.arange(0, 4e-9, STEP)
+    with pytest.raises(ValueError):
+        spectrum.largest_line_dbm(t, t, 0.0, -1e-9, 100.0, 200e9)
+    with pytest.raises(ValueError):
+        spectrum.largest_line_dbm(t, t, 1e-9, 4e-9, 100.0, 200e9)
+
+
+# window_mean
+
+def test_window_mean_removes_whole_periods():
+    t = np.sort(np.concatenate([np.arange(0, 3e-9, 0.7e-12), [1.23456e-9]]))
+    v = 2.5 + 0.8 * np.sin(2 * np.pi * 30e9 * t + 0.3)
+    assert windows.window_mean(t, v, 30e9, 1e-9, 32) == pytest.approx(2.5, abs=1e-4)
+
+
+def test_window_mean_outside_data_fails():
+    t = np.arange(0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        windows.window_mean(t, t, 30e9, 0.5e-9, 32)
+
+
+def test_emit_refuses_non_finite(capsys):
+    windows.emit({"good": 1.5})
+    assert capsys.readouterr().out == "good = 1.5\n"
+    with pytest.raises(ValueError):
+        windows.emit({"bad": float("nan")})
+
+
+def test_data_path_needs_signoff_dir(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        windows.data_path("chain.txt")
+
+
+# chain
+
+def chain_signal(t, levels, fundamentals):
+    """Differential output whose 2 f0 line and fundamental step with the chain's frequency plan."""
+    v = np.zeros_like(t)
+    edges = [(0.0, 18.2e-9, "high", 30e9), (18.2e-9, 22.6e-9, "high", 28.5e9), (22.6e-9, 27e-9, "high", 32e9),
+             (27e-9, 45.2e-9, "low", 30e9), (45.2e-9, 49.6e-9, "low", 28.5e9), (49.6e-9, 54e-9, "low", 32e9)]
+    for start, stop, mode, f0 in edges:
+        inside = (t >= start) & (t < stop)
+        second = amplitude_for_dbm(levels[(mode, f0)])
+        first = second * 10 ** (-fundamentals[(mode, f0)] / 20)
+        v[inside] = second * np.cos(4 * np.pi * f0 * t[inside]) + first * np.cos(2 * np.pi * f0 * t[inside])
+    return v
+
+
+@pytest.mark.parametrize("worst_frequency", [28.5e9, 32e9])
+def test_chain_figures(tmp_path, worst_frequency):
+    t = np.arange(0, 53.7e-9, STEP)
+    levels = {(mode, f0): (2.0 if mode == "high" else -5.0) + (f0 - 30e9) / 1e10 for mode in ("high", "low") for f0 in (28.5e9, 30e9, 32e9)}
+    rejections = {key: 50.0 for key in levels}
+    rejections[("high", worst_frequency)] = 31.0
+    rejections[("low", 30e9)] = 27.0
+    vd = chain_signal(t, levels, rejections)
+    pdc = np.where(t < 27e-9, 0.042, 0.028)
+    idrv = np.where(t < 27e-9, 7.7e-3, 5.9e-3)
+    idbl = np.where(t < 27e-9, 8.3e-3, 4.5e-3)
+    path = tmp_path / "chain.txt"
+    write_wrdata(path, t, [vd, pdc, idrv, idbl])
+    figures = chain.analyse(path)
+    assert figures["pout_high_dbm"] == pytest.approx(2.0, abs=0.05)
+    assert figures["pout_low_dbm"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["pout_high_32_dbm"] == pytest.approx(2.2, abs=0.05)
+    assert figures["rejection_high_dbc"] == pytest.approx(31.0, abs=0.1)
+    assert figures["rejection_low_dbc"] == pytest.approx(27.0, abs=0.1)
+    assert figures["pdc_high_mw"] == pytest.approx(42.0, rel=1e-3)
+    assert figures["idrv_low_ma"] == pytest.approx(5.9, rel=1e-3)
+    assert figures["idbl_high_ma"] == pytest.approx(8.3, rel=1e-3)
+    assert figures["drift_db"] < 0.01
+    assert figures["spur_dbm"] < -100
+
+
+def test_chain_finds_a_spur(tmp_path):
+    t = np.arange(0, 53.7e-9, STEP)
+    levels = {(mode, f0): 0.0 for mode in ("high", "low") for f0 in (28.5e9, 30e9, 32e9)}
+    vd = chain_signal(t, levels, {key: 60.0 for key in levels}) + 0.01 * np.sin(2 * np.pi * 83.3e9 * t)
+    path = tmp_path / "chain.txt"
+    write_wrdata(path, t, [vd, vd * 0, vd * 0, vd * 0])
+    figures = chain.analyse(path)
+    assert figures["spur_dbm"] == pytest.approx(spectrum.dbm(0.01, 100.0), abs=4.0)
+
+
+def test_chain_short_file_fails(tmp_path):
+    t = np.arange(0, 20e-9, STEP)
+    path = tmp_path / "chain.txt"
+    write_wrdata(path, t, [t * 0, t * 0, t * 0, t * 0])
+    with pytest.raises(ValueError):
+        chain.analyse(path)
+
+
+# band
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_ripple_in_both_orders(tmp_path, order):
+    t = np.arange(0, 40.8e-9, STEP)
+    steps = sorted(band.PLAN)
+    levels = {f0: 0.0 for f0 in steps}
+    levels[steps[0]] = 1.5 * order
+    levels[steps[-1]] = -1.5 * order
+    bounds = [0.0] + [18.4e-9 + 3.2e-9 * k for k in range(7)] + [41e-9]
+    vd = np.zeros_like(t)
+    for index, f0 in enumerate(steps):
+        inside = (t >= bounds[index]) & (t < bounds[index + 1])
+        vd[inside] = amplitude_for_dbm(levels[f0]) * np.cos(4 * np.pi * f0 * t[inside])
+    path = tmp_path / "band.txt"
+    write_wrdata(path, t, [vd])
+    figures = band.analyse(path)
+    assert figures["ripple_db"] == pytest.approx(3.0, abs=0.05)
+    assert figures["pout_min_dbm"] == pytest.approx(-1.5, abs=0.05)
+
+
+# powerup
+
+@pytest.mark.parametrize("hot_group", [0, 10])
+def test_powerup_worst_vce_and_levels(tmp_path, hot_group):
+    t = np.arange(0, 57.3e-9, STEP)
+    level = np.where((t > 22.5e-9) & (t < 40e-9), 3.0, -2.0)
+    vd = amplitude_for_dbm(1.0) * 10 ** ((level - 1.0) / 20) * np.cos(4 * np.pi * 30e9 * t)
+    groups = [np.full_like(t, 1.0) for _ in windows.VCE_GROUPS]
+    groups[hot_group] = 1.2 + 0.3 * np.sin(2 * np.pi * 30e9 * t)
+    path = tmp_path / "powerup.txt"
+    write_wrdata(path, t, [vd] + groups)
+    figures = powerup.analyse(path)
+    assert figures["pout_high_dbm"] == pytest.approx(3.0, abs=0.05)
+    assert figures["pout_low_first_dbm"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["vce_drive_max_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+# quiet
+
+def test_quiet_decay_of_a_damped_ring():
+    t = np.arange(0, 10e-9, STEP)
+    kick = 2e-9
+    ring = np.where(t > kick, np.exp(-(t - kick) / 0.3e-9) * np.sin(2 * np.pi * 40e9 * t), 0.0)
+    decay = quiet.decay_db(t, ring, kick)
+    assert 60 < decay < 100
+    growing = np.where(t > kick, np.exp((t - kick) / 3e-9) * np.sin(2 * np.pi * 40e9 * t), 0.0)
+    assert quiet.decay_db(t, growing, kick) < 0
+
+
+def test_quiet_needs_a_kick():
+    t = np.arange(0, 10e-9, STEP)
+    with pytest.raises(ValueError):
+        quiet.decay_db(t, np.ones_like(t), 2e-9)
+
+
+# dcop
+
+@pytest.mark.parametrize("hot_mode", ["high", "low"])
+def test_dcop_worst_vce_in_both_ranges(tmp_path, hot_mode):
+    t = np.arange(0, 34e-9, 2e-12)
+    count = len(windows.VCE_GROUPS)
+    low = t > 17e-9
+    groups = [np.full_like(t, 1.0) for _ in range(count)]
+    groups[3] = np.where(low == (hot_mode == "low"), 1.42, 1.0)
+    currents = [np.where(low, 6e-3, 8e-3), np.full_like(t, 0.2e-3), np.full_like(t, 9e-3)]
+    reference = tmp_path / "ref.txt"
+    absent = tmp_path / "absent.txt"
+    open_pin = tmp_path / "open.txt"
+    write_wrdata(reference, t, groups + currents)
+    write_wrdata(absent, t, [g * 0.9 for g in groups] + currents)
+    write_wrdata(open_pin, t, [np.full_like(t, 6.06e-3)])
+    figures = dcop.analyse(reference, absent, open_pin)
+    assert figures["vce_max_v"] == pytest.approx(1.42, abs=1e-6)
+    assert figures["vce_noref_max_v"] == pytest.approx(1.278, abs=1e-6)
+    assert figures["idrv_low_ma"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["range_open_error_pct"] == pytest.approx(1.0, rel=1e-3)

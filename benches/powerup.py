@@ -19,8 +19,9 @@ def analyse(path):
     figures = {}
     drifts = {}
     vce = {}
-    for phase, start in PLAN.items():
-        first, second, drifts[phase] = windows.pair(t, vd, F0, start)
+    for phase, (first, second, drift) in windows.pairs(t, vd, F0, PLAN).items():
+        drifts[phase] = drift
+        start = PLAN[phase]
         figures[f"pout_{phase}_dbm"] = first["pout_dbm"]
         figures[f"rejection_{phase}_dbc"] = min(first["rejection_dbc"], second["rejection_dbc"])
         for name, values in zip(windows.VCE_GROUPS, vectors[1:]):

@@ -143,8 +143,11 @@ def rejection_dbc(v_wanted, v_unwanted):
     return min(LIMIT_DBC, max(-LIMIT_DBC, ratio))
 
 
-def largest_spur_dbm(t, v, f0, t_start, periods, r, f_max):
+def largest_spur_dbm(t, v, f0, t_start, periods, r, f_max, guard=0):
     """Largest non-harmonic line in the window as (dBm across r, bin frequency), searched over 0 < f <= f_max.
+
+    Bins within `guard` bins of a harmonic are left out as its skirt, so a spur closer
+    than that to a harmonic is not seen.
 
     The window is resampled uniformly and transformed with a rectangular window, which puts
     bins at k/T with T = periods/f0. Harmonics of f0 fall exactly on bins that are multiples
@@ -162,7 +165,8 @@ def largest_spur_dbm(t, v, f0, t_start, periods, r, f_max):
     amplitude = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
     top = math.floor(f_max * span * (1 + 1e-12))
     bins = np.arange(1, top + 1)
-    bins = bins[bins % periods != 0]
+    offset = np.minimum(bins % periods, periods - bins % periods)
+    bins = bins[offset > guard]
     if bins.size == 0:
         raise ValueError(f"no bin between harmonics up to {f_max:.6g} Hz with {periods} period(s)")
 

@@ -17,8 +17,8 @@ def analyse(path):
     figures = {}
     spurs = {}
     drifts = {}
-    for mode, start in PLAN.items():
-        first, second, drifts[mode] = windows.pair(t, vd, F0, start)
+    for mode, (first, second, drift) in windows.pairs(t, vd, F0, PLAN).items():
+        drifts[mode] = drift
         figures[f"pout_{mode}_dbm"] = first["pout_dbm"]
         spurs[mode] = max(first["spur_dbm"], second["spur_dbm"])
     figures["spur_dbm"] = spectrum.worst(spurs, lowest=False)[1]

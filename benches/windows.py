@@ -8,6 +8,10 @@ import spectrum
 LOAD_OHM = 100.0
 PERIODS = 32
 
+# bins on either side of a harmonic left out of the spur search (0.94 GHz each at 30 GHz)
+# self-heating drift of the carrier over a window leaks into them at about -55 dBc
+SKIRT_BINS = 2
+
 # HBT groups by collector and emitter net, below the DUT (schematic names)
 CORE = "xdut.xcore."
 TOP = "xdut."
@@ -30,7 +34,7 @@ def window_lines(t, vd, f0, t_start, periods=PERIODS):
     """Output line at 2 f0, fundamental rejection and largest non-harmonic line of one window."""
     second = spectrum.tone(t, vd, f0, t_start, periods, 2)
     first = spectrum.tone(t, vd, f0, t_start, periods, 1)
-    spur, spur_hz = spectrum.largest_spur_dbm(t, vd, f0, t_start, periods, LOAD_OHM, 200e9)
+    spur, spur_hz = spectrum.largest_spur_dbm(t, vd, f0, t_start, periods, LOAD_OHM, 200e9, SKIRT_BINS)
     return {
         "pout_dbm": spectrum.dbm(second, LOAD_OHM),
         "rejection_dbc": spectrum.rejection_dbc(second, first),
@@ -64,6 +68,11 @@ def pair(t, vd, f0, t_first):
     second = window_lines(t, vd, f0, t_first + PERIODS / f0)
     drift = spectrum.drift_db(first["pout_dbm"], second["pout_dbm"])
     return first, second, drift
+
+
+def pairs(t, vd, f0, plan):
+    """pair() for every phase of {phase: first window start}, as {phase: (first, second, drift)}."""
+    return {phase: pair(t, vd, f0, start) for phase, start in plan.items()}
 
 
 def data_path(name):

@@ -194,22 +194,43 @@ def test_quiet_needs_a_kick():
 
 # dcop
 
-@pytest.mark.parametrize("hot_mode", ["high", "low"])
-def test_dcop_worst_vce_in_both_ranges(tmp_path, hot_mode):
-    t = np.arange(0, 34e-9, 2e-12)
+@pytest.mark.parametrize("hot_phase", ["high", "low"])
+def test_dcop_worst_vce_in_both_ranges(tmp_path, hot_phase):
+    t = np.arange(0, 85e-9, 2e-12)
     count = len(windows.VCE_GROUPS)
-    low = t > 17e-9
+    phase = np.floor(t / 17e-9)
     groups = [np.full_like(t, 1.0) for _ in range(count)]
-    groups[3] = np.where(low == (hot_mode == "low"), 1.42, 1.0)
-    currents = [np.where(low, 6e-3, 8e-3), np.full_like(t, 0.2e-3), np.full_like(t, 9e-3)]
-    reference = tmp_path / "ref.txt"
-    absent = tmp_path / "absent.txt"
-    open_pin = tmp_path / "open.txt"
-    write_wrdata(reference, t, groups + currents)
-    write_wrdata(absent, t, [g * 0.9 for g in groups] + currents)
-    write_wrdata(open_pin, t, [np.full_like(t, 6.06e-3)])
-    figures = dcop.analyse(reference, absent, open_pin)
+    groups[3] = np.where(phase == (0 if hot_phase == "high" else 1), 1.42, 1.0)
+    groups[7] = np.where(phase >= 3, 1.31, 1.0)
+    groups[8] = np.where(phase == 4, 1.28, 1.0)
+    idrv = np.choose(phase.astype(int).clip(0, 4), [8e-3, 6e-3, 6.06e-3, 4e-5, 3e-5])
+    path = tmp_path / "dcop.txt"
+    write_wrdata(path, t, groups + [idrv, np.full_like(t, 0.2e-3), np.full_like(t, 9e-3)])
+    figures = dcop.analyse(path)
     assert figures["vce_max_v"] == pytest.approx(1.42, abs=1e-6)
-    assert figures["vce_noref_max_v"] == pytest.approx(1.278, abs=1e-6)
+    assert figures["vce_noref_max_v"] == pytest.approx(1.31, abs=1e-6)
     assert figures["idrv_low_ma"] == pytest.approx(6.0, rel=1e-6)
     assert figures["range_open_error_pct"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_dcop_short_file_fails(tmp_path):
+    t = np.arange(0, 40e-9, 2e-12)
+    path = tmp_path / "dcop.txt"
+    write_wrdata(path, t, [t * 0] * (len(windows.VCE_GROUPS) + 3))
+    with pytest.raises(ValueError):
+        dcop.analyse(path)
+
+
+# spur skirt
+
+def test_spur_guard_leaves_out_the_carrier_skirt():
+    t = np.arange(0, 3e-9, STEP)
+    f0 = 30e9
+    drifting = (1 + 0.02 * t / 3e-9) * 0.5 * np.cos(4 * np.pi * f0 * t)
+    plain, _ = spectrum.largest_spur_dbm(t, drifting, f0, 0.0, 32, 100.0, 200e9)
+    guarded, _ = spectrum.largest_spur_dbm(t, drifting, f0, 0.0, 32, 100.0, 200e9, guard=2)
+    assert guarded < plain - 6
+    spur = drifting + 0.01 * np.cos(2 * np.pi * (2 * f0 + 5 * f0 / 32) * t)
+    level, frequency = spectrum.largest_spur_dbm(t, spur, f0, 0.0, 32, 100.0, 200e9, guard=2)
+    assert frequency == pytest.approx(2 * f0 + 5 * f0 / 32, rel=1e-6)
+    assert level == pytest.approx(spectrum.dbm(0.01, 100.0), abs=0.2)

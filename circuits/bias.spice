@@ -6,7 +6,7 @@
 * rsil here against rppd in the tail gives the tail about +2900 ppm/K, close to PTAT,
 * which holds the doubler's drive over Vt constant from -20 to 85 C
 xqr iref iref er gnd npn13G2 Nx=1
-xrr er gnd gnd rsil w=0.5u l=176u
+xrr er gnd gnd rsil w=0.5u l=215u
 xcr iref gnd cap_cmim w=15u l=15u
 
 * keep-alive, about 4 uA into the reference when iref is absent

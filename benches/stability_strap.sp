@@ -1,4 +1,4 @@
-stability_strap: driver four-port S-parameters with 50 pH cascode base straps, both ranges
+stability_strap: driver four-port S-parameters with 25 pH cascode base straps, both ranges
 .include $ROOT/circuits/coils.spice
 .include $ROOT/circuits/core.spice
 .include $ROOT/benches/strap.spice

@@ -1,4 +1,4 @@
-strap: whole circuit with 50 pH cascode base straps, driven in both ranges at 30 GHz
+strap: whole circuit with 25 pH cascode base straps, driven in both ranges at 30 GHz
 .include $ROOT/circuits/lodoubler.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/strap.spice

@@ -1,6 +1,6 @@
 * core with the cascode base straps, for the strap variants of chain and stability
 * Magic extracts no inductance, so the strap from the joined cascode bases to their
-* bypass capacitor is estimated at 1 pH/um of drawn length and added here by hand
+* bypass capacitor is estimated at 1 pH/um of drawn length and added here
 * it must follow the wiring of core in circuits/core.spice
 
 .subckt core_strap vcc gnd iref range da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing the schematic, with its cause and
-the fix. Figures are from schematic runs at the corner named.
+the fix. Figures come from schematic runs of the benches at the corner named,
+or from transients of the same circuits made while tuning, which are not kept
+as benches.
 
 Doubler dead for the first 15 ns
 --------------------------------
@@ -45,8 +47,8 @@ Driver K below 1 at the bare ports
 
 The first stability run gave K of -1.05 and mu of -1.0 in the common mode, and
 mu of 0.94 in the differential mode. The cascode output is nearly lossless
-(|S22| of 1.00 below 10 GHz) and the common-mode input of an emitter-coupled
-pair on a current-source tail shows negative resistance (|S11cc| up to 1.17).
+(a magnitude of S22 of 1.00 below 10 GHz) and the common-mode input of an emitter-coupled
+pair on a current-source tail shows negative resistance (common-mode S11 up to 1.17 in magnitude).
 165 ohm from each base to vb_da and 230 ohm from each collector to vcc were
 added inside the driver. K is then above 1.4 and mu above 1.06 at every
 corner. The added load was taken into T1 and T2, which were tuned again.
@@ -71,3 +73,33 @@ to 107 ohm and the strap estimate halved by placing the bypass capacitor at the
 centre of the cascode row (25 um to either end). K with the strap is then
 above 1.46 at every corner but ff_cold (0.85). K without the strap fell from
 5 to 1.4 at ff_cold with the larger damping resistor. The strap rows stay open.
+
+Flatness over 3 dB at ss_hot and ff_cold
+----------------------------------------
+
+With the networks tuned on the linear model, the band run gave 0.5 dB of ripple
+at tt but 3.1 dB at ss_hot (falling towards 64 GHz) and 3.05 dB at ff_cold
+(rising). The capacitance corners move both the interstage and the output
+network, and at fd_out the shift is larger than the 7 % that the tuning
+assumed, because the cascode's junction and diffusion capacitances move with
+the HBT corner too. These changes were tried, each with the band bench at
+ss_hot and ff_cold:
+
+=========================================================  ===============  ===============
+Change                                                     ss_hot ripple    ff_cold ripple
+=========================================================  ===============  ===============
+none (146 ohm interstage shunt, 41.9 fF across T3)         2.81 dB          3.05 dB
+320 ohm across the T3 secondary                            not run          3.29 dB
+interstage shunt 120 ohm, tail 8 % up                      2.44 dB          3.12 dB
+interstage shunt 120 ohm, tail 16 % up                     2.41 dB          3.06 dB
+as above, T3 primary 385 pH                                2.41 dB          3.13 dB
+as above, T3 primary 395 pH                                2.41 dB          3.19 dB
+interstage shunt 120 ohm, tail 16 % up, 48 fF across T3    2.50 dB          2.43 dB
+interstage shunt 120 ohm, tail 22 % up, 48 fF across T3    2.48 dB          2.37 dB
+=========================================================  ===============  ===============
+
+The lower interstage shunt flattens the ss_hot side, and the larger capacitor
+across the T3 secondary moves the output network's response down, which
+flattens the ff_cold side. The last line was kept. It costs about 1 dB of
+margin on pout_high at ss_hot (-2.0 dBm at 60 GHz, -3.8 dBm at 64 GHz) and
+raises the DC power at tt to 46 mW.

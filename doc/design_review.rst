@@ -76,9 +76,10 @@ Plan review
      - serious
      - A 7 % shift of every capacitance turns 2 dB of ripple at tt into
        4.6 dB at the corners.
-     - Low-Q interstage with a 146 ohm shunt, and interstage and output
-       networks tuned together. The ripple is 0.6 dB at tt but still reaches
-       3.1 dB at ss_hot, so this row is open.
+     - Low-Q interstage with a 120 ohm shunt, and interstage and output
+       networks tuned together, then corrected at ss_hot and ff_cold (design
+       notes). The ripple is 0.46 dB at tt and 2.48 dB at ss_hot, the worst
+       corner.
      - band (flatness) at every corner
    * - R9
      - minor
@@ -109,7 +110,7 @@ Second read of the plan
        on both cascode bases, and spur rows limit non-harmonic output lines.
        The strap variant of the stability bench showed the driver's common
        mode unstable at 100 GHz with 50 pH, so the driver's damping resistor
-       was raised to 107 ohm. ff_cold still reads K of 0.85 with the strap.
+       was raised to 107 ohm. ff_cold still reads K of 0.67 with the strap.
      - strap (strap_spur), chain (spur), stability_strap (open at ff_cold)
    * - C2
      - serious

@@ -234,3 +234,41 @@ def test_spur_guard_leaves_out_the_carrier_skirt():
     level, frequency = spectrum.largest_spur_dbm(t, spur, f0, 0.0, 32, 100.0, 200e9, guard=2)
     assert frequency == pytest.approx(2 * f0 + 5 * f0 / 32, rel=1e-6)
     assert level == pytest.approx(spectrum.dbm(0.01, 100.0), abs=0.2)
+
+
+# stability
+
+TO_MIXED = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+
+
+def write_sp4(path, f, dd, cc):
+    mixed = np.zeros((len(f), 4, 4), dtype=complex)
+    mixed[:, :2, :2] = dd
+    mixed[:, 2:, 2:] = cc
+    single = TO_MIXED.T @ mixed @ TO_MIXED
+    columns = []
+    for row in range(4):
+        for column in range(4):
+            columns += [f, single[:, row, column].real, single[:, row, column].imag]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+
+
+@pytest.mark.parametrize("weak", ["high", "low"])
+def test_stability_takes_the_weaker_range(tmp_path, weak):
+    f = np.linspace(1e9, 100e9, 5)
+    good = np.tile(np.array([[0.2, 0.01], [3.0, 0.3]], dtype=complex), (5, 1, 1))
+    poor = good.copy()
+    poor[:, 0, 0] = 0.9
+    poor[:, 1, 1] = 0.9
+    paths = {}
+    for mode in ("high", "low"):
+        paths[mode] = tmp_path / f"stability_{mode}.txt"
+        write_sp4(paths[mode], f, poor if mode == weak else good, good)
+    import sparams
+    import stability
+    figures = stability.analyse(paths)
+    expected_k = float(sparams.rollett_k(poor).min())
+    assert figures["k_min"] == pytest.approx(expected_k, rel=1e-6)
+    assert figures[f"k_min_{weak}"] == pytest.approx(expected_k, rel=1e-6)
+    assert figures["mu_min"] == pytest.approx(float(sparams.mu(poor).min()), rel=1e-6)
+    assert figures["k_min"] < 1 < figures[f"k_min_{'low' if weak == 'high' else 'high'}"]

@@ -27,13 +27,44 @@ core. The design is described in [doc/architecture.rst](doc/architecture.rst).
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run signoff/lodoubler.toml`. Worst is the worst corner or mismatch
-sample. The rejection rows are the worst of 20 fixed-seed mismatch samples at
-tt and the worst of 28.5, 30 and 32 GHz in.
+`signoff run signoff/lodoubler.toml` in CI's run of `make test`. Worst is the
+worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or of the
+mismatch samples. The rejection rows are the worst of 20 fixed-seed mismatch
+samples at tt and of 28.5, 30 and 32 GHz in. Rows named after the locked
+limits are the specification's, the others are the project's own. The strap
+rows repeat a bench with an estimated 25 pH on both cascode base straps,
+which no extraction can give.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| pout_high | at least -4 dBm | 3.31 | -2.02 | ss_hot | met |
+| pout_low | at least -12 dBm | -1.71 | -6.43 | ss_hot | met |
+| rejection_high | at least 25 dBc | | 45.9 | tt, sample 15 | met |
+| rejection_low | at least 25 dBc | | 45.4 | tt, sample 15 | met |
+| rejection_high_stretch | at least 35 dBc | | 45.9 | tt, sample 15 | met (stretch) |
+| rejection_low_stretch | at least 35 dBc | | 45.4 | tt, sample 15 | met (stretch) |
+| flatness | at most 3 dB | 0.46 | 2.48 | ss_hot | met |
+| pdc_high | at most 50 mW | 46.3 | 46.3 | tt | met |
+| rollett_k | at least 1 | 1.60 | 1.19 | ff_cold | met |
+| edwards_mu | at least 1 | 1.10 | 1.03 | ff_cold | met |
+| model_error | at most 1 dB | | | | open, no model yet |
+| vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.37 | ff_hot | met |
+| function_tt | at least -4 dBm | 3.39 | 3.39 | tt | met |
+| function | at least -4 dBm | 3.39 | -1.99 | ss_hot | met |
+| quiet | at most -60 dBm | -182 | -175 | ff_cold | met |
+| drive_vce (2.6 V) | at most 1.5 V | 1.31 | 1.38 | ss_cold | met |
+| noref_vce (2.6 V) | at most 1.5 V | 1.30 | 1.37 | ff_hot | met |
+| range_open | at most 2 % | 0.02 | 0.03 | ss_cold | met |
+| driver_current_high | at most 10 mA | 8.21 | 9.04 | ff_hot | met |
+| driver_current_low | at most 8 mA | 6.31 | 6.98 | ff_hot | met |
+| doubler_current_high | at most 6.5 mA | 8.36 | 8.36 | tt | open |
+| doubler_current_low | at most 4 mA | 4.76 | 4.76 | tt | open |
+| spur | at most -50 dBm | -72.1 | -65.8 | ff_cold | met |
+| kick_decay | at least 20 dB | 70.6 | 44.6 | ff_cold | met |
+| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.013 | 0.023 | ff_cold | met |
+| strap_spur | at most -50 dBm | -70.1 | -61.0 | ff_hot | met |
+| strap_rollett_k | at least 1 | 1.29 | 0.67 | ff_cold | open |
+| strap_edwards_mu | at least 1 | 1.05 | 0.93 | ff_cold | open |
 
 Rows marked open stand in [signoff/pending](signoff/pending) with their reason,
 together with every part that is not built yet (the model, the layout, the
@@ -87,4 +118,9 @@ Tests, the command that CI runs (pytest on the measurement code, then
 
 ## Run time
 
-RUN_TIME
+A whole `make test` in a fresh clone with an empty HOME, on an 8-core machine,
+took 25 min 46 s of wall time and 186 CPU-minutes (pytest 20 s, the rest
+`signoff run`, whose spec check took 1522 s). The longest single ngspice run
+was a chain mismatch sample at 4 min 56 s of wall time, with eight runs in
+parallel. The aim is 30 minutes on 8 cores, and a 2-core machine takes about
+three times as long.

@@ -9,7 +9,7 @@ xqr iref iref er gnd npn13G2 Nx=1
 xrr er gnd gnd rsil w=0.5u l=215u
 xcr iref gnd cap_cmim w=15u l=15u
 
-* keep-alive, about 4 uA into the reference when iref is absent
+* keep-alive, about 4 uA into the reference when the iref pin is open
 xrka vcc iref gnd rhigh w=0.5u l=120u
 
 * driver base level, a diode and 0.6 V of resistor drop fed from vcc

@@ -29,12 +29,12 @@ xq2n2 out_n cb ce_n gnd npn13G2 Nx=1
 xq2n3 out_n cb ce_n gnd npn13G2 Nx=1
 xq2n4 out_n cb ce_n gnd npn13G2 Nx=1
 
-* tail, 6 mA always on, the low range
+* tail, about 6.5 mA always on, the low range
 * rppd like the reference resistor, so the ratio holds over temperature
 xqtf tail nt etf gnd npn13G2 Nx=10
 xrtf etf gnd gnd rppd w=12u l=0.8u
 
-* tail, 2 mA more in the high range, through the range switch
+* tail, about 2 mA more in the high range, through the range switch
 * the resistor is short by the switch's 18 ohm on-resistance
 xqts tail nt ets gnd npn13G2 Nx=3
 xrts ets sw gnd rppd w=6u l=0.7u

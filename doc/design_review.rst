@@ -186,3 +186,46 @@ Review of the design as built
      - The CPU time of the mismatch runs could exceed the 30 minute aim.
      - The whole signoff run is timed in CI and recorded in the README.
      - CI time record
+
+Review after the flatness changes
+---------------------------------
+
+The plan was read once more against the specification after the interstage,
+output network, tail and cascode bypass changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - M1
+     - serious
+     - The 120 ohm interstage shunt is rsil (+3100 ppm/K, 14 % at the
+       corners), so the drive would follow the shunt as well as the tail. A
+       first-order model gives -2.6 to -4.4 dBm at ff_cold and doubler units
+       far beyond IKF at ss_hot.
+     - None. The chain and powerup runs at every corner include the shunt's
+       corner and temperature behaviour and give pout_high from -2.0 dBm
+       (ss_hot) to +6.2 dBm (ff_hot), with ff_cold at +4.0 dBm. ss_hot is the
+       weakest corner, so the shunt's rise with temperature helps rather than
+       hurts. The unit current density at ss_hot is not measured and stays on
+       the pending list.
+     - chain (pout_high, pout_low), powerup (function); unit_density (listed)
+   * - M2
+     - serious
+     - No bench runs the model, the driver's .noise or the model's agreement
+       with the transistors.
+     - Not built yet.
+     - open (listed)
+   * - M3
+     - minor
+     - With the 100 kohm left on the pin and iref absent, the keep-alive
+       gives nanoamperes, not 4 uA, so the tail is nearly off.
+     - The comment now says that the 4 uA holds with the pin open. The dcop
+       run keeps the 100 kohm on the pin, and every Vce stays below 1.37 V at
+       2.6 V in that state.
+     - dcop (noref_vce); iref_source (listed)

@@ -119,8 +119,8 @@ Tests, the command that CI runs (pytest on the measurement code, then
 ## Run time
 
 A whole `make test` in a fresh clone with an empty HOME, on an 8-core machine,
-took 25 min 46 s of wall time and 186 CPU-minutes (pytest 20 s, the rest
-`signoff run`, whose spec check took 1522 s). The longest single ngspice run
-was a chain mismatch sample at 4 min 56 s of wall time, with eight runs in
+took 26 min 8 s of wall time and 189 CPU-minutes (pytest 25 s, the rest
+`signoff run`, whose spec check took 1534 s). The longest single ngspice run
+was the chain bench at ff_cold, 4 min 50 s of wall time with eight runs in
 parallel. The aim is 30 minutes on 8 cores, and a 2-core machine takes about
 three times as long.

@@ -122,5 +122,5 @@ A whole `make test` in a fresh clone with an empty HOME, on an 8-core machine,
 took 26 min 8 s of wall time and 189 CPU-minutes (pytest 25 s, the rest
 `signoff run`, whose spec check took 1534 s). The longest single ngspice run
 was the chain bench at ff_cold, 4 min 50 s of wall time with eight runs in
-parallel. The aim is 30 minutes on 8 cores, and a 2-core machine takes about
-three times as long.
+parallel. The aim is 30 minutes on 8 cores. On a 2-core machine the same CPU
+time would take about 95 minutes, an estimate that was not run.

@@ -31,8 +31,8 @@ def analyse(path):
             vce[(phase, name)] = mean(t, values, span)
         currents[phase] = [1e3 * mean(t, values, span) for values in vectors[count:]]
 
-    quiescent = {key: value for key, value in vce.items() if key[0] in ("high", "low")}
     absent = {key: value for key, value in vce.items() if key[0].startswith("noref")}
+    quiescent = {key: value for key, value in vce.items() if key not in absent}
     worst_key, worst_value = spectrum.worst(quiescent, lowest=False)
     absent_key, absent_value = spectrum.worst(absent, lowest=False)
     print(f"dcop largest quiescent Vce: {worst_value:.4f} V in {worst_key[1]}, {worst_key[0]} range")

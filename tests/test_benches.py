@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -272,3 +273,15 @@ def test_stability_takes_the_weaker_range(tmp_path, weak):
     assert figures[f"k_min_{weak}"] == pytest.approx(expected_k, rel=1e-6)
     assert figures["mu_min"] == pytest.approx(float(sparams.mu(poor).min()), rel=1e-6)
     assert figures["k_min"] < 1 < figures[f"k_min_{'low' if weak == 'high' else 'high'}"]
+
+
+# decks against the Vce table
+
+@pytest.mark.parametrize("deck", ["dcop.sp", "powerup.sp"])
+def test_deck_vce_lines_follow_the_table(deck):
+    text = (Path(windows.__file__).parent / deck).read_text()
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("let vce")]
+    expected = [f"let vce{index + 1} = {expression}" for index, expression in enumerate(windows.vce_vectors())]
+    assert lines == expected
+    vectors = " ".join(f"vce{index + 1}" for index in range(len(expected)))
+    assert vectors in text

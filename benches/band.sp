@@ -2,13 +2,13 @@ band: high range, eight inputs from 28.5 to 32 GHz in one transient
 .include $ROOT/circuits/lodoubler.spice
 .include $ROOT/benches/fixture.spice
 
-* 0.5 GHz steps every 3.2 ns from 18.4 ns, continuous phase
-.param s1=18.4n s2=21.6n s3=24.8n s4=28n s5=31.2n s6=34.4n s7=37.6n tend=40.8n
+* 0.5 GHz steps every 2 ns from 18.3 ns, continuous phase
+.param s1=18.3n s2=20.3n s3=22.3n s4=24.3n s5=26.3n s6=28.3n s7=30.3n tend=32.3n
 .param c1={28.5g*s1} c2={c1+29g*(s2-s1)} c3={c2+29.5g*(s3-s2)} c4={c3+30g*(s4-s3)}
 .param c5={c4+30.5g*(s5-s4)} c6={c5+31g*(s6-s5)} c7={c6+31.5g*(s7-s6)} cend={c7+32g*(tend-s7)}
 
 vsup vsrc 0 pwl(0 0 1n {vdd})
-iiref 0 iref pwl(0 0 1n 100u)
+iiref 0 iref pwl(0 0 1n {iref_ua*1u})
 vrange rsrc 0 {vdd}
 
 vph cyc 0 pwl(0 0 {s1} {c1} {s2} {c2} {s3} {c3} {s4} {c4} {s5} {c5} {s6} {c6} {s7} {c7} {tend} {cend})
@@ -21,9 +21,9 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save v(out_p) v(out_n)
-tran 0.5p 40.8n 0 0.5p
+tran 0.5p 32.3n 0 0.5p
 let vd = v(out_p) - v(out_n)
 wrdata band.txt vd
 .endc

@@ -2,10 +2,10 @@ powerup: supply ramp in the low range, switch to high, then back to low
 .include $ROOT/circuits/lodoubler.spice
 .include $ROOT/benches/fixture.spice
 
-* reference after the supply, low at power-up, high from 22.5 ns, low again from 40 ns
+* reference after the supply, low at power-up, high from 22.5 ns, low again from 35 ns
 vsup vsrc 0 pwl(0 0 1n {vdd})
-iiref 0 iref pwl(0 0 4n 0 5n 100u)
-vrange rsrc 0 pwl(0 0 22.5n 0 22.55n {vdd} 40n {vdd} 40.05n 0)
+iiref 0 iref pwl(0 0 4n 0 5n {iref_ua*1u})
+vrange rsrc 0 pwl(0 0 22.5n 0 22.55n {vdd} 35n {vdd} 35.05n 0)
 
 * 30 GHz at 0 dBm available from 100 ohm differential
 venv env 0 pwl(0 0 1n 0 2n 1)
@@ -17,21 +17,10 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.er) v(xdut.xcore.xbias.evb) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail) v(out_p) v(out_n)
-tran 0.5p 57.3n 0 0.5p
-let vce1 = v(xdut.xcore.xdrv.ce_p)-v(xdut.xcore.xdrv.tail)
-let vce2 = v(xdut.xcore.xdrv.ce_n)-v(xdut.xcore.xdrv.tail)
-let vce3 = v(xdut.da_out_p)-v(xdut.xcore.xdrv.ce_p)
-let vce4 = v(xdut.da_out_n)-v(xdut.xcore.xdrv.ce_n)
-let vce5 = v(xdut.xcore.xdrv.tail)-v(xdut.xcore.xdrv.etf)
-let vce6 = v(xdut.xcore.xdrv.tail)-v(xdut.xcore.xdrv.ets)
-let vce7 = v(xdut.xcore.xdbl.cn)
-let vce8 = v(xdut.fd_out)-v(xdut.xcore.xdbl.cn)
-let vce9 = v(iref)-v(xdut.xcore.xbias.er)
-let vce10 = v(xdut.vb_da)-v(xdut.xcore.xbias.evb)
-let vce11 = v(xdut.vb_fd)
+option method=gear reltol=1e-3
+save v(out_p) v(out_n)
+tran 0.5p 47.2n 0 0.5p
 let vd = v(out_p) - v(out_n)
-wrdata powerup.txt vd vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11
+wrdata powerup.txt vd
 .endc
 .end

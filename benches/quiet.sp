@@ -5,7 +5,7 @@ quiet: supply ramp, input terminated, a differential and a supply kick in each r
 * supply and reference together, range high, low from 31 ns
 * 50 mV, 20 ps supply kicks at 24 ns and 54 ns excite the common-mode nodes
 vsup vsrc 0 pwl(0 0 1n {vdd} 24n {vdd} 24.01n {vdd+0.05} 24.03n {vdd+0.05} 24.04n {vdd} 54n {vdd} 54.01n {vdd+0.05} 54.03n {vdd+0.05} 54.04n {vdd})
-iiref 0 iref pwl(0 0 1n 100u)
+iiref 0 iref pwl(0 0 1n {iref_ua*1u})
 vrange rsrc 0 pwl(0 {vdd} 31n {vdd} 31.05n 0)
 
 * 20 mV, 20 ps differential kicks at 16 ns and 46 ns, a few mV at the driver bases

@@ -3,8 +3,9 @@ stability: driver four-port S-parameters, both ranges
 
 * supply, reference and range
 vsup vcc 0 {vdd}
-iiref 0 iref 100u
-riref iref 0 100k
+.param iref_ua=100 iref_shunt=100k
+iiref 0 iref {iref_ua*1u}
+riref iref 0 {iref_shunt}
 vrange rsrc 0 {vdd}
 rrange rsrc range 1k
 

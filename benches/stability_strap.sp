@@ -5,8 +5,9 @@ stability_strap: driver four-port S-parameters with 25 pH cascode base straps, b
 
 * supply, reference and range
 vsup vcc 0 {vdd}
-iiref 0 iref 100u
-riref iref 0 100k
+.param iref_ua=100 iref_shunt=100k
+iiref 0 iref {iref_ua*1u}
+riref iref 0 {iref_shunt}
 vrange rsrc 0 {vdd}
 rrange rsrc range 1k
 

@@ -4,8 +4,8 @@ strap: whole circuit with 25 pH cascode base straps, driven in both ranges at 30
 .include $ROOT/benches/strap.spice
 
 vsup vsrc 0 pwl(0 0 1n {vdd})
-iiref 0 iref pwl(0 0 1n 100u)
-vrange rsrc 0 pwl(0 {vdd} 18.5n {vdd} 18.55n 0)
+iiref 0 iref pwl(0 0 1n {iref_ua*1u})
+vrange rsrc 0 pwl(0 {vdd} 18.2n {vdd} 18.25n 0)
 
 venv env 0 pwl(0 0 1n 0 2n 1)
 bsp sp 0 v={0.4472*v(env)*sin(6.283185307179586*30e9*time)}
@@ -16,9 +16,9 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler_strap
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save v(out_p) v(out_n)
-tran 0.5p 35.8n 0 0.5p
+tran 0.5p 30.4n 0 0.5p
 let vd = v(out_p) - v(out_n)
 wrdata strap.txt vd
 .endc

@@ -24,7 +24,9 @@ VCE_GROUPS = {
     "drv_tail_switched": (CORE + "xdrv.tail", CORE + "xdrv.ets"),
     "dbl_pair": (CORE + "xdbl.cn", None),
     "dbl_cascode": (TOP + "fd_out", CORE + "xdbl.cn"),
-    "bias_reference": ("iref", CORE + "xbias.er"),
+    "bias_reference": ("iref", None),
+    "bias_widlar": (CORE + "xbias.pc", CORE + "xbias.ew"),
+    "bias_tail_reference": (CORE + "xbias.rt", CORE + "xbias.et"),
     "bias_vb_da": (TOP + "vb_da", CORE + "xbias.evb"),
     "bias_vb_fd": (TOP + "vb_fd", None),
 }

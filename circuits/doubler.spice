@@ -21,8 +21,13 @@ xqn6 cn in_n gnd gnd npn13G2 Nx=1
 xqn7 cn in_n gnd gnd npn13G2 Nx=1
 xqn8 cn in_n gnd gnd npn13G2 Nx=1
 
-* cascode, Nx=8 keeps the 15 to 20 mA peaks under IKF
-xqc out cb cn gnd npn13G2 Nx=8
+* cascode, Nx=9 keeps the 15 to 20 mA peaks under IKF
+* 8 would let the extraction regroup each pair side into one device
+xqc out cb cn gnd npn13G2 Nx=9
+
+* floor current, so the cascode never runs at zero current and the pair stays under
+* 1.5 V of Vce when the mirror that feeds vb_fd is off (iref absent)
+xrfl cn gnd gnd rhigh w=0.5u l=12u
 
 * wire loads
 xwcn cn gnd cparasitic c=10f

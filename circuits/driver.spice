@@ -29,16 +29,16 @@ xq2n2 out_n cb ce_n gnd npn13G2 Nx=1
 xq2n3 out_n cb ce_n gnd npn13G2 Nx=1
 xq2n4 out_n cb ce_n gnd npn13G2 Nx=1
 
-* tail, about 6.5 mA always on, the low range
-* rppd like the reference resistor, so the ratio holds over temperature
+* tail, about 5.8 mA always on, the low range
+* rppd like the tail reference's resistor, so the tail is a fixed multiple of the mirror current
 xqtf tail nt etf gnd npn13G2 Nx=10
-xrtf etf gnd gnd rppd w=12u l=0.8u
+xrtf etf gnd gnd rppd w=12u l=1.19u
 
-* tail, about 2 mA more in the high range, through the range switch
-* the resistor is short by the switch's 18 ohm on-resistance
-xqts tail nt ets gnd npn13G2 Nx=3
-xrts ets sw gnd rppd w=6u l=0.7u
-xmsw sw rng gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20
+* tail, about 2.2 mA more in the high range, through the range switch
+* the resistor is short by the switch's 17 ohm on-resistance
+xqts tail nt ets gnd npn13G2 Nx=5
+xrts ets sw gnd rppd w=6u l=1.33u
+xmsw sw rng gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=30p ad=30p ps=106u pd=106u
 
 * wire loads
 xwcp ce_p gnd cparasitic c=4f

@@ -16,7 +16,7 @@ xnet in_p in_n out_p out_n vcc gnd da_in_p da_in_n vb_da da_out_p da_out_n fd_in
 
 * coil networks around the core
 .subckt networks in_p in_n out_p out_n vcc gnd da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out
-+ l1p=443p l1s=234p c1p=64 l2p=500p l2s=500p c2p=6.1 c2s=29.5 r2s=120 lo=373p ls3=230p cs3=48 ltr=380p ctr=74
++ l1p=443p l1s=234p c1p=64 l2p=500p l2s=500p c2p=6.1 c2s=25 lo=373p ls3=230p cs3=44 ltr=380p ctr=74
 
 * supply decoupling, damped against the package inductance
 xcdec vcc dec cap_cmim w=110u l=110u
@@ -30,10 +30,15 @@ xct1 vb_da gnd cap_cmim w=18u l=18u
 * T2 interstage, primary centre tap fed from vcc through 12 ohm, secondary centre tap on vb_fd
 * the secondary shunt sets the interstage Q near 2, so the drive stays flat over the band
 * and over a 7 % shift of every capacitance
+* the shunt is 80 ohm of rsil and 60 ohm of rppd, split about the axis, so the drive rises
+* with temperature a little faster than vt and the interstage Q stays low at 85 C
 xt2 da_out_p da_out_n ct2p fd_in_p fd_in_n vb_fd xfmr lp={l2p} ls={l2s} f0=30g
 xc2p da_out_p da_out_n cap_cmim w={mimside(c2p)} l={mimside(c2p)}
 xc2s fd_in_p fd_in_n cap_cmim w={mimside(c2s)} l={mimside(c2s)}
-xr2s fd_in_p fd_in_n gnd rsil w=1u l={rsilen(r2s)}
+xr2sp fd_in_p r2a gnd rsil w=1u l={rsilen(40)}
+xr2pp r2a r2m gnd rppd w=8u l=0.65u
+xr2pn r2m r2b gnd rppd w=8u l=0.65u
+xr2sn r2b fd_in_n gnd rsil w=1u l={rsilen(40)}
 xrt2 vcc ct2p gnd rsil w=2u l=2.2u
 xct2p ct2p gnd cap_cmim w=40u l=40u
 xct2s vb_fd gnd cap_cmim w=18u l=18u

@@ -8,8 +8,9 @@ current is bounded by the tail and the range pin sets the doubler's drive. A
 second transformer (T2) drives a class-B push-push pair biased near cut-off,
 whose joined collectors feed one common-base cascode. The output network
 resonates the common-node current at 60 GHz, traps 30 GHz and converts to a
-balanced 100 ohm load through T3. A bias cell sets the tail from an external
-reference current and generates the base and cascode levels.
+balanced 100 ohm load through T3. A bias cell turns the external reference
+current into a PTAT current that sets the driver tail and the doubler's base
+level, and derives the other base and cascode levels from vcc.
 
 The drawn core holds the driver, the doubler and the bias cell. T1, T2, the
 output tank, the trap and T3 are lumped coil models outside the core. Each
@@ -46,55 +47,96 @@ Blocks
 
 Driver
   Four Nx = 1 npn13G2 a side in the pair and four in each cascode. The
-  cascode bases are joined and bypassed by a 0.6 pF MIM in series with 107 ohm
-  to ground, fed from vcas_da through 590 ohm. The bypass sits at the centre of
-  the cascode row, so the strap to either end is about 25 um (25 pH). The tail is an Nx = 10 device with
-  23 ohm (rppd) carrying about 6.6 mA in both ranges and an Nx = 3 device with
-  42 ohm (rppd) in series with a thick-oxide NMOS switch (100/0.45 um, about
-  18 ohm on) adding about 2.2 mA in the high range. The low-range tail follows the doubler's
-  measured slope of about 3 dB of output per dB of drive, which puts the low
-  range about 6 dB below the high range at 6 mA. Each base has 165 ohm to vb_da
-  and each collector 230 ohm to vcc. Without this damping the bare base and
-  cascode ports read a Rollett K below 1 in both modes (the cascode output is
-  nearly lossless and the common-mode input shows negative resistance).
+  cascode bases are joined in one row, which is a virtual ground for the
+  differential signal. The row is fed from vcas_da through 590 ohm placed at
+  the row, and the 0.6 pF MIM bypass sits on vcas_da, the bias side of that
+  resistor. In common mode the row therefore sees about 590 ohm at every
+  frequency, whatever the strap between the row and the bypass. The tail is
+  an Nx = 10 device over 31.6 ohm (rppd) carrying about 5.9 mA in both ranges
+  and an Nx = 5 device over 69 ohm (rppd) in series with a thick-oxide NMOS
+  switch (100/0.45 um, about 17 ohm on) adding about 2.2 mA in the high
+  range. The low range sits about 6 dB below the high range, because the
+  doubler's output moves about 3 dB for each dB of drive. Each base has
+  165 ohm to vb_da and each collector 230 ohm to vcc. Without this damping the bare base and cascode ports read a
+  Rollett K below 1 in both modes (the cascode output is nearly lossless and
+  the common-mode input shows negative resistance). The collector resistors
+  carry about 0.8 mA of the tail, so the T2 centre tap reads less than the
+  tail.
 
 Doubler
   Eight Nx = 1 npn13G2 a side with all collectors joined at one node and one
-  Nx = 8 common-base cascode above it. The cascode base is bypassed by a
-  0.6 pF MIM in series with 8 ohm next to the device. Quiescent bias is about 10 uA per unit device. At 0.2 V peak of
-  drive a side the pair gives about 7 mA of second harmonic for about 6.5 mA
-  of DC (a doubler-only transient at tt made while sizing, not kept as a
-  bench).
+  Nx = 9 common-base cascode above it. The cascode's Nx is 9 and not 8,
+  because the extraction would regroup the eight units of a pair side into
+  one device of a width that the schematic uses, with one mismatch draw
+  instead of eight. The cascode base is bypassed by a 0.6 pF MIM in series
+  with 8 ohm next to the device. Quiescent bias is about 9.4 uA per unit
+  device. A 35 kohm rhigh from the joined collectors to ground keeps about
+  30 uA in the cascode in every state.
 
 Bias cell
-  A diode-connected Nx = 1 reference takes iref over 3.0 kohm of rsil and sets
-  the tail bases directly. The tail resistors are rppd, so the tail current
-  rises about 2900 ppm/K, close to PTAT, which holds the doubler's drive
-  against Vt over temperature. A 355 kohm rhigh from vcc keeps about 4 uA in
-  the reference when iref is absent. vb_da is a diode-connected device over
-  3 kohm fed from vcc through 5.5 kohm (about 1.4 V), and vb_fd is two Nx = 8
-  diode-connected devices fed from vcc through 11 kohm (about 10 uA per unit,
-  the doubler's density, with 160 ohm of source impedance). Neither level
-  depends on iref, so both stages keep defined levels when iref is absent.
-  vcas_da and vcas_fd come from separate dividers at 0.82 and 0.79 of vcc
-  (about 0.45 and 0.52 V below it). The doubler's is lower so that its pair
-  stays below 1.5 V at 2.6 V and 85 C, and its cascode keeps Vce at the trough
-  of the output swing. range has a 177 kohm rhigh pull-down, so an open pin
-  selects the low range. No HBT has two Vbe across it and no HBT follower has
-  its collector on vcc.
+  The cell turns iref into a current that rises with temperature and falls
+  with the rppd sheet resistance, and sets both stages from it: the driver
+  tail and the doubler's base level vb_fd. iref flows into a diode-connected
+  Nx = 1 reference. An Nx = 10 device with its base on the reference and
+  580 ohm of rppd in its emitter (a Widlar cell) sinks
+  Vt ln(10 iref / I) / 580 ohm, about 105 uA at 92 uA into the pin. Because
+  the current also sits inside the logarithm, it moves about 3.6 % for 10 %
+  of iref, rises about as T^0.65 and falls about as R^-0.7 with the sheet
+  resistance. An Nx = 1 cascode with its base on vb_da holds the Widlar
+  collector near 0.65 V, so that device stays far below 1.5 V of Vce even
+  when iref is absent and the PMOS mirror is off. A thick-oxide PMOS mirror
+  (5/0.5 um fingers, 2:8:3) turns the current round. It feeds about 420 uA
+  into the tail reference, a diode-connected Nx = 1 device over 496 ohm of
+  rppd at the tail units' current density, and about 158 uA into vb_fd, two
+  diode-connected devices of Nx = 10 and 6 (the card's Nx range ends at 10)
+  that give the doubler pair about 9.4 uA a unit with about 170 ohm of
+  source impedance against the pair's rectified base current. The tail
+  reference runs at 420 uA so that the tail's base current (up to 35 uA
+  where the HBT's current gain is lowest) shifts the tail by only a few
+  percent. The mirror gate has no capacitor and 0.5 um gates, so the
+  105 uA pulls it on within about 2 ns of power-up.
+
+  The drive at the doubler bases is the tail current times the interstage
+  resistance, whose largest part is an rsil shunt. The drive therefore goes
+  as rsil times rppd^-0.7, which moves about 9 % between the kit's resistor
+  corners (the earlier cell, with an rsil reference against an rppd tail and
+  the same shunt, went as rsil^2 / rppd and moved 18 %). Over temperature it
+  rises as T^0.65 times rsil's 3100 ppm/K, slightly faster than Vt, which
+  the class-B pair needs because its output falls faster than Vt alone
+  predicts at 85 C.
+
+  vb_da, vcas_da and vcas_fd are referred to vcc and do not depend on iref.
+  vb_da is a diode-connected device over 3.8 kohm fed from vcc through
+  5.5 kohm (about 1.46 V at 2.5 V). vcas_da and vcas_fd come from separate
+  dividers at 0.85 and 0.79 of vcc (about 0.4 and 0.52 V below it). The
+  doubler's is lower so that its pair stays below 1.5 V at 2.6 V and 85 C,
+  and its cascode keeps Vce at the trough of the output swing. A 355 kohm
+  rhigh from vcc keeps about 4 uA in the reference when the iref pin is
+  open. With 100 kohm beside an absent source the reference carries
+  nanoamperes and both stages are off. The doubler then holds its cascode
+  at about 30 uA through a floor resistor (rhigh, about 35 kohm) from its
+  common collector node to ground, so that the pair stays below 1.5 V and
+  the self-heating model never sees zero current there. range has a
+  177 kohm rhigh pull-down, so an open pin selects the low range. No HBT has
+  two Vbe across it and no HBT follower has its collector on vcc. No
+  npn13G2 in the core has an Nx of 2, 4 or 8, the unit counts of the
+  matched sides.
 
 Coil networks
   T1 is 443 pH primary to 234 pH secondary with 64 fF across the primary,
   giving about 0.2 V peak a side at the driver bases. T2 is 500 pH to 500 pH
-  with 6 fF across the primary, 30 fF and 120 ohm across the secondary. The
-  120 ohm shunt sets the interstage Q near 2, so that the drive stays flat
-  over the band and the capacitance corners. The output network is a
-  T3 primary of 373 pH from fd_out to decoupled vcc, a 230 pH centre-tapped
-  secondary with 48 fF across it into the load, and a 380 pH plus 74 fF series
+  with 6 fF across the primary, and 25 fF and 140 ohm across the secondary.
+  The shunt is 80 ohm of rsil and 60 ohm of rppd in series, split about the
+  axis, so that the drive rises with temperature a little faster than Vt
+  without raising the interstage Q at 85 C. The shunt sets the interstage Q
+  near 2, so that the drive stays flat over the band and the capacitance
+  corners. The output network is a T3 primary of 373 pH from fd_out to
+  decoupled vcc, a 230 pH centre-tapped secondary with 44 fF across it into
+  the load, and a 380 pH plus 74 fF series
   trap at 30 GHz from fd_out to ground. The output and interstage networks were
   tuned together, so that the output network's tilt over the band offsets the
-  doubler's steep response to drive. Capacitors are kit MIM and the shunt is
-  kit rsil. The supply has 11 pF of damped MIM decoupling.
+  doubler's steep response to drive. Capacitors are kit MIM and resistors
+  kit rsil and rppd. The supply has 11 pF of damped MIM decoupling.
 
 Budgets
 -------
@@ -102,15 +144,17 @@ Budgets
 Typical corner, 2.5 V, 0 dBm in, from the schematic runs of
 ``signoff run signoff/lodoubler.toml`` quoted in the README.
 
-=====================================  ==================
-Quantity                               Value
-=====================================  ==================
-Driver current through T2, high/low    8.2 / 6.3 mA
-Doubler current under drive, high/low  8.4 / 4.8 mA
-DC power under drive, high             46 mW
-Output power, high / low               +3.3 / -1.7 dBm
-Quiescent Vce, largest at 2.6 V        1.30 V
-=====================================  ==================
+=======================================  ==================
+Quantity                                 Value
+=======================================  ==================
+Driver current through T2, high/low      7.4 / 5.3 mA
+Doubler current under drive, high/low    9.0 / 4.5 mA
+Doubler current, quiescent               0.19 mA
+Bias cell current (mirror and dividers)  1.4 mA
+DC power under drive, high               46.8 mW
+Output power, high / low                 +4.7 / -1.6 dBm
+Quiescent Vce, largest at 2.6 V          1.30 V
+=======================================  ==================
 
 Verification
 ------------
@@ -119,14 +163,18 @@ Verification
 Bench            What it runs                                                Rows
 ===============  ==========================================================  ==========================================
 chain            whole circuit, one transient, both ranges at 28.5, 30 and   pout, rejection, pdc, currents, spur,
-                 32 GHz, windows 15 ns after the last bias event             drift
+                 32 GHz, windows 15 ns after power-up and 10 ns after the    drift
+                 range switch
 band             high range, eight inputs 28.5 to 32 GHz in one transient    flatness, drift
 stability        core's driver ports, four-port S-parameters 1 to 100 GHz,   rollett_k, edwards_mu
                  differential and common mode, both ranges
 dcop             quiescent point in both ranges, the range pin open, then    vce_max, noref_vce, range_open
                  iref absent in both ranges, in one transient
-powerup          supply ramp in the low range, iref after vcc, switch to     function, drive_vce, drift
+powerup          supply ramp in the low range, iref after vcc, switch to     function, drift
                  high, back to low
+drive            high range from power-up, then low, 30 GHz at 0 dBm,        drive_vce
+                 cycle-averaged Vce of every HBT group 12 ns after each
+                 bias event
 quiet            no drive, a 20 ps differential kick and a 20 ps supply      quiet, kick_decay
                  kick in each range
 strap            whole circuit with 25 pH on both cascode base straps, 30    strap_spur
@@ -134,9 +182,17 @@ strap            whole circuit with 25 pH on both cascode base straps, 30    str
 stability_strap  as stability, with the same straps                          strap_rollett_k, strap_edwards_mu
 ===============  ==========================================================  ==========================================
 
+signoff/crossed.toml runs chain, stability and stability_strap at the two
+crossings where the first schematic failed (xfss_24_hot and xsff_24_hot, HBT
+and MOS against resistors and MIM at 2.4 V and 85 C). ``make crossings``
+runs the blocks' shortest benches (stability, stability_strap, dcop, drive,
+band, chain) at all sixteen crossings of crossings/lodoubler.toml, outside
+CI.
+
 Benches feed the supply through 1 nH and 0.5 ohm, the input through 50 ohm a
 side, iref from a current source with 100 kohm beside it and range through
-1 kohm with 50 ps edges. Output power is the line at twice the input
+1 kohm with 50 ps edges. The reference current and the resistance beside it
+are deck parameters (iref_ua, iref_shunt), so ``--at`` can sweep them. Output power is the line at twice the input
 frequency in the differential output voltage across 100 ohm, over 32 input
 periods. Two consecutive windows must agree within 0.1 dB. Mismatch is 20
 fixed-seed samples at the typical corner.

@@ -72,7 +72,29 @@ stability bench), the driver's common-mode K fell to -0.49 at 100 GHz with an
 to 107 ohm and the strap estimate halved by placing the bypass capacitor at the
 centre of the cascode row (25 um to either end). K with the strap is then
 above 1.46 at every corner but ff_cold (0.85). K without the strap fell from
-5 to 1.4 at ff_cold with the larger damping resistor. The strap rows stay open.
+5 to 1.4 at ff_cold with the larger damping resistor.
+
+With 25 pH the 107 ohm bypass still gave K of 0.67 and mu of 0.93 at ff_cold,
+and without the strap K of 0.58 and 0.96 at the crossed corners xfss_24_cold
+and xfss_24_hot (fast HBT, high resistors and MIM), all in the common mode
+between 70 and 100 GHz. The
+joined cascode bases look, in common mode, like 20 to 30 fF in series with a
+negative resistance (-45 ohm at 50 GHz, -18 ohm at 100 GHz at xfss_24_hot),
+because the cascodes act as followers into the capacitive pair collectors.
+A bypass reached through the strap turns inductive above its series
+resonance (about 40 GHz for 25 pH and 0.6 pF), and an inductive base network
+in series with that negative resistance pulls K below 1. A small damping
+resistor leaves too little loss, and a large one (about 10 to 160 ohm) still
+leaves K below 1 near 100 GHz once the strap's reactance is added. A 30 fF MIM moved the resonance above 100 GHz, but a
+sweep to 300 GHz then gave K below 1 between 130 and 240 GHz.
+
+The bypass was therefore moved to the bias side of the 590 ohm feed
+resistor, which now sits at the row. The row needs no bypass for the
+differential signal, and in common mode it sees about 590 ohm whatever the
+strap. The DC level of the cascode bases is unchanged. The lowest K is then
+1.91 and the lowest mu 1.19 (xfss_24_cold) over the five locked and sixteen
+crossed corners, with and without the straps. With straps of up to 1 nH, K
+stays above 1.89 and mu above 1.18.
 
 Flatness over 3 dB at ss_hot and ff_cold
 ----------------------------------------
@@ -103,3 +125,171 @@ across the T3 secondary moves the output network's response down, which
 flattens the ff_cold side. The last line was kept. It costs about 1 dB of
 margin on pout_high at ss_hot (-2.0 dBm at 60 GHz, -3.8 dBm at 64 GHz) and
 raises the DC power at tt to 46 mW.
+
+Output power following the resistor to HBT corner ratio
+-------------------------------------------------------
+
+At 2.4 V and 85 C with the kit's corners crossed, the first schematic drew
+17.2 mA in the doubler and 10.1 mA in the driver (HBT and MOS fast, resistors
+and MIM slow, corner xfss_24_hot), and gave -8.1 dBm in the high range and
+-13.7 dBm in the low range with the pairing reversed (xsff_24_hot). These are
+probe runs of the same circuit, high then low range at 30 GHz. The drive at
+the doubler bases is the tail current times the interstage resistance. The
+tail was set by iref over an rsil resistor against rppd in the tail, and the
+interstage shunt was rsil too, so the drive went as rsil squared over rppd
+(18 % between the resistor corners, 3 dB of output per dB of drive). The tail
+bases also hung on the 90 uA reference node, and the tail's base current (up
+to about 35 uA) moved with the HBT's current gain, which the card puts
+between about 140 (wcs) and 480 (bcs).
+
+The tail is now set from a Widlar cell on iref, whose current goes as Vt
+over rppd, through a PMOS mirror into a 420 uA tail reference, so the tail's
+base current shifts it by a few percent at most. The first version of the
+shunt was rppd, which made the drive independent of the sheet but left the
+slow-HBT corners 6 dB below tt at equal drive over Vt (-9.7 dBm in the low
+range at ss_hot). The shunt then went back to rsil, so the drive follows
+rsil times rppd^-0.7 (9 % between the resistor corners) and rises with
+temperature. The driver current at xfss_24_hot fell to 7.3 mA and the high
+range at xsff_24_hot rose to -0.15 dBm, with 150 ohm of rsil.
+
+High range not settled 16 ns after power-up
+-------------------------------------------
+
+The first PTAT cell had a 50 uA Widlar current and 1 um PMOS gates with a
+150 fF gate capacitor. About 0.7 pF of gate had to be pulled 1.2 V down by
+50 uA, so the tail took 17 ns to come up and two windows of the high range
+disagreed by 1.8 dB at tt. The Widlar current was raised to 105 uA, the PMOS
+gates shortened to 0.5 um and the gate capacitor removed. The mirror is now
+on within about 2 ns and the drift between windows is below 0.01 dB.
+
+Flatness 3.2 dB at ss_hot with a 165 ohm rsil shunt
+---------------------------------------------------
+
+Raising the rsil shunt to 165 ohm gave every corner at least -1.3 dBm at
+60 GHz, but the band run at ss_hot read 3.23 dB of ripple. At 85 C and slow
+resistors the shunt is 18 % and 14 % above its typical value, so the
+interstage Q is highest at the corner where the networks are tuned lowest.
+The shunt became 140 ohm, 80 ohm of rsil and 60 ohm of rppd split about the
+axis, which lowers the drive's temperature coefficient from about 5300 to
+4000 ppm/K. The high-range tail segment was raised to keep the high-range
+drive, the T2 secondary capacitor went from 29.5 to 25 fF and the T3
+secondary capacitor from 48 to 44 fF. Band runs of the last change:
+
+================================  ==============  ==============  ==============
+Change                            ss_hot ripple   ss_hot lowest   ff_cold ripple
+================================  ==============  ==============  ==============
+165 ohm rsil                      3.23 dB         -0.69 dBm       1.93 dB
+140 ohm rsil and rppd, 48 fF      2.82 dB         -1.67 dBm       1.51 dB
+as above, T3 44 fF                2.86 dB         -1.17 dBm       1.75 dB
+as above, T2 27 fF                2.53 dB         -0.68 dBm       1.84 dB
+as above, T2 25 fF (kept)         2.26 dB         -0.34 dBm       1.92 dB
+================================  ==============  ==============  ==============
+
+Bias cell off with iref absent
+------------------------------
+
+A review of the new cell worked the case of an absent reference with the
+bench's 100 kohm beside the pin. The reference then carries nanoamperes, the
+PMOS mirror is off and the Widlar collector rises to vcc less a PMOS
+threshold, 2.0 to 2.4 V at 2.6 V. The doubler pair also rose to 1.5 to 1.6 V,
+because vb_fd collapsed and its cascode carried almost nothing, and a
+transient in that state stopped with a time step too small. A cascode with
+its base on vb_da now holds the Widlar collector near 0.65 V, and a 35 kohm
+rhigh from the doubler's common collector node to ground keeps about 30 uA
+in its cascode. The dcop run then reads at most 1.43 V with iref absent
+(doubler pair, xfss_24_hot at 2.6 V) and runs at every corner.
+
+DC power at the limit
+---------------------
+
+With the high-range tail segment raised for the band, the chain at tt read
+49.6 mW against the 50 mW limit. The doubler drew 9.7 mA, and the slow-HBT
+cold corners were the weakest (-1.2 dBm at xsff_24_cold) while the hot ones
+had 2 to 4 dB more. Lowering the drive's temperature coefficient (the mixed
+shunt above) moved output from the hot to the cold corners, which allowed
+the high-range segment to come down from 2.7 to 2.4 mA. The chain at tt then
+read 47.8 mW, and 48.2 mW after the interstage retuning. A chain run with an
+ideal 100 uA reference (nothing beside the pin, 8 % more current into it
+than the bench's source with 100 kohm beside it) read 50.27 mW, because the
+tail follows iref logarithmically and the doubler answers the drive steeply.
+The high-range segment came down to 2.2 mA. The chain at tt now reads
+46.8 mW with the bench's source and 48.8 mW with an ideal one, and the band's
+lowest point at ss_hot is -0.67 dBm.
+
+CI over its CPU budget
+----------------------
+
+A clean clone took 228 CPU-minutes, about half of it in the chain's 25 runs
+(five corners and 20 mismatch samples), because every transient is bound by
+its 0.5 ps maximum step (the spur search needs eight samples a period at
+200 GHz) and about 25 of the chain's 54 ns were settling. These changes were
+kept. Each was compared with the earlier settings on the same circuit at tt,
+and, for the chain, on the first three mismatch samples:
+
+- reltol 1e-3 in place of 1e-4 in chain, band, powerup and strap, with the
+  0.5 ps maximum step kept;
+- windows 0.8 ns after a frequency step in place of 2 ns, and 10 ns after a
+  range switch in place of 15 ns (the output is within 0.03 dB of its 15 ns
+  value by then, and the drift rows still read below 0.02 dB);
+- a short drive bench for drive_vce in place of a second powerup run at
+  2.6 V at every corner (it reads within 1.1 mV of the powerup windows at tt,
+  ss_cold and ff_hot);
+- the two crossings that the first schematic failed run in a configuration
+  of their own (chain, stability and stability_strap), not as corners of
+  every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Earlier settings
+     - Kept settings
+     - Move
+   * - chain pout_high
+     - 5.083 dBm
+     - 5.051 dBm
+     - -0.032 dB
+   * - chain pout_low
+     - -1.596 dBm
+     - -1.602 dBm
+     - -0.005 dB
+   * - chain doubler current, high
+     - 9.41 mA
+     - 9.37 mA
+     - -0.5 %
+   * - chain sample 1 pout_high
+     - 5.933 dBm
+     - 5.874 dBm
+     - -0.059 dB
+   * - chain sample 1 rejection, high and low
+     - 51.40 and 51.89 dBc
+     - 51.74 and 51.83 dBc
+     - +0.35 and -0.06 dB
+   * - band pout, 57 to 64 GHz
+     - 4.61 to 5.11 dBm
+     - 4.62 to 5.07 dBm
+     - -0.058 dB at most
+   * - band ripple
+     - 0.500 dB
+     - 0.452 dB
+     - -0.048 dB
+   * - powerup pout_high, low_first, low_return
+     - 5.083, -1.669, -1.599 dBm
+     - 5.032, -1.713, -1.618 dBm
+     - -0.051 dB at most
+   * - strap pout_high and low (reltol alone)
+     - 6.063 and -0.464 dBm
+     - 6.062 and -0.464 dBm
+     - -0.001 dB
+   * - drive_vce at 2.6 V (powerup to drive)
+     - 1.3069 V
+     - 1.3062 V
+     - -0.7 mV
+
+The chain's and strap's spur lines (-67 to -77 dBm) and the nominal
+rejection at tt without mismatch (80 to 98 dBc) are at the simulator's
+numerical floor and move by several dB with any setting, so they are not
+compared. Two changes were tried and dropped: a 0.6 ps maximum step moved the
+band by up to -0.23 dB, and earlier kicks in the quiet bench moved its
+slowest decay from 49.6 to 45.7 dB, because the driver's common mode still
+drifts thermally 18 ns after power-up.

@@ -53,8 +53,9 @@ Plan review
      - serious
      - A window 2 ns after a bias event reads up to 1 dB of self-heating
        drift.
-     - Windows open at least 15 ns after the last bias event and two
-       consecutive windows must agree within 0.1 dB. Damped decoupling.
+     - Windows open at least 15 ns after power-up and 10 ns after a range
+       switch, and two consecutive windows must agree within 0.1 dB. Damped
+       decoupling.
      - chain_drift, band_drift, powerup_drift
    * - R6
      - serious
@@ -148,8 +149,11 @@ Review of the design as built
        more tail and about 51 mW. With the 100 kohm present and iref absent
        the reference carries nanoamperes, not 4 uA.
      - The reference source is specified as 100 uA with 100 kohm beside it,
-       as in every bench. A run with an ideal source is not made yet.
-     - open (listed)
+       as in every bench. With the PTAT cell an ideal 100 uA source gives
+       about 3 % more tail and 48.8 mW at tt (46.8 mW with the bench's
+       source).
+     - ``signoff sim signoff/lodoubler.toml chain dcop --corner tt --at
+       iref_shunt=1e12``
    * - N2
      - serious
      - vcas_fd at 0.82 of vcc puts the doubler pair at 1.49 V at 2.6 V and
@@ -179,8 +183,8 @@ Review of the design as built
      - minor
      - The doubler's quiescent current comes from vcc through 11 kohm and not
        from iref, against the specification's bias cell that sets both stages.
-     - None yet.
-     - open (listed)
+     - vb_fd is fed from the PTAT mirror on iref (D3 below).
+     - dcop at iref of 90, 100 and 110 uA
    * - N7
      - minor
      - The CPU time of the mismatch runs could exceed the 30 minute aim.
@@ -226,6 +230,189 @@ output network, tail and cascode bypass changes.
      - With the 100 kohm left on the pin and iref absent, the keep-alive
        gives nanoamperes, not 4 uA, so the tail is nearly off.
      - The comment now says that the 4 uA holds with the pin open. The dcop
-       run keeps the 100 kohm on the pin, and every Vce stays below 1.37 V at
-       2.6 V in that state.
-     - dcop (noref_vce); iref_source (listed)
+       run keeps the 100 kohm on the pin. With the PTAT cell both stages are
+       then off, and the doubler's floor current (A1 below) holds every Vce
+       below 1.43 V at 2.6 V in that state.
+     - dcop (noref_vce)
+
+Review of the schematic with the corners crossed
+------------------------------------------------
+
+The first schematic was run again with the kit's corners crossed (HBT and MOS
+against resistors and MIM, at either supply and temperature), its netlists
+and run folders were read, and the drawing plan was read against signoff's
+behaviour. D6, D7 and D10 concern the drawn core and are answered with it.
+Runs named below are benches of ``signoff run`` on the schematic unless they
+name another command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - D1
+     - serious
+     - At 2.4 V and 85 C with HBT and MOS fast against slow resistors and MIM
+       (xfss_24_hot) the doubler drew 17.2 mA, the high range 71 mW and the
+       driver 10.1 mA, with driver K of 0.957. With the pairing reversed
+       (xsff_24_hot) pout_high was -7.9 dBm and pout_low -13.5 dBm. The
+       drive went as rsil squared over rppd, and the tail's base current
+       moved with the HBT's current gain.
+     - The tail is set from a Widlar cell on iref (Vt over rppd) through a
+       PMOS mirror into a 420 uA tail reference. The drive now goes as rsil
+       times rppd^-0.7 (9 % between the resistor corners instead of 18 %).
+       The interstage shunt is 80 ohm of rsil and 60 ohm of rppd, so the
+       drive rises with temperature slightly faster than Vt.
+     - signoff/crossed.toml holds pout, driver current, spur, drift, K and
+       mu at both crossings. make crossings runs the blocks' shortest
+       benches at all sixteen crossings.
+   * - D2
+     - serious
+     - At ss_hot the carrier at 64 GHz out was -3.82 dBm, 0.18 dB above the
+       carrier level, before extraction.
+     - Row band_pout_min (band.pout_min_dbm at least -4 dBm at every
+       corner). The interstage was retuned (T2 secondary 25 fF, T3 secondary
+       44 fF).
+     - band (band_pout_min, flatness)
+   * - D3
+     - serious
+     - vb_fd was fed from vcc through 11 kohm, not from the reference.
+     - vb_fd is two diode-connected devices (Nx = 10 and 6) fed 158 uA from
+       the PTAT mirror, with about 170 ohm of source. The doubler's
+       quiescent current at tt is 0.187, 0.193 and 0.198 mA at 90, 100 and
+       110 uA of iref, and 0.190 and 0.195 mA at 2.4 and 2.6 V (about
+       30 uA of it is the floor current of A1).
+     - dcop; ``signoff sim signoff/lodoubler.toml dcop --corner tt --at
+       iref_ua=90,100,110`` and ``--at vdd=2.4,2.6``
+   * - D4
+     - serious
+     - 25 pH of cascode base strap made the driver's common mode unstable:
+       K 0.67 and mu 0.93 at ff_cold.
+     - The driver's bypass MIM sits on vcas_da, the bias side of the 590 ohm
+       feed, which now sits at the joined row. In common mode the row sees
+       about 590 ohm whatever the strap (design notes).
+     - stability_strap (strap_rollett_k, strap_edwards_mu),
+       crossed_strap_rollett_k and crossed_strap_edwards_mu
+   * - D5
+     - serious
+     - A clean clone took 228 CPU-minutes, about 114 minutes on two cores,
+       before extraction.
+     - reltol 1e-3 on the driven benches, windows 0.8 ns after a frequency
+       step and 10 ns after a range switch, a short drive bench in place of
+       the powerup runs at 2.6 V, and the two crossings in a configuration
+       of their own. The comparison against the earlier settings is in the
+       design notes.
+     - ``time .ci/run`` (README)
+   * - D8
+     - serious
+     - Splitting HBTs into Nx = 1 units raises the cost of every transient.
+     - Matched devices are Nx = 1 units (four a side in the driver pair and
+       cascodes, eight a side in the doubler pair). Tail, cascode and bias
+       devices keep one instance each (Nx 10, 5, 9, 10, 10 and 6, the rest 1).
+       The CPU cut was sized on this netlist.
+     - ``time .ci/run`` (README)
+   * - D9
+     - serious
+     - An Nx of 8 in the core's schematic (doubler cascode, vb_fd diodes)
+       lets the extraction regroup each doubler side into one device with
+       one mismatch draw.
+     - The doubler cascode is Nx = 9 and the vb_fd diodes are Nx = 10 and 6.
+       No npn13G2 in the core has an Nx of 2, 4 or 8.
+     - pytest test_no_width_divides_a_matched_side; the count on the
+       extracted netlist comes with the drawn core
+   * - D11
+     - minor
+     - ``make chain`` printed every figure and then stopped with make's
+       Error 1, because signoff sim exits 1 for a missed row.
+     - The target keeps signoff's exit status only when the run left no
+       chain figures. Missed rows are printed by signoff as missed.
+     - ``make chain`` in a fresh clone
+   * - X1
+     - serious
+     - The locked corners pair slow resistors and MIM with slow HBTs only,
+       so a fault where they cross is never run.
+     - Sixteen crossed corners in crossings/lodoubler.toml (two of them
+       also in signoff/crossed.toml).
+     - make crossings (table in the design notes)
+
+Review of the changed bias cell
+-------------------------------
+
+One fresh read of the specification and the new architecture rebuilt the
+bias cell and the driver from the text, ran operating points at 2.4, 2.5 and
+2.6 V, -20, 27 and 85 C and iref of 90 to 110 uA over slow, typical and
+fast corner sets with resistors crossed against the HBT, and worked the rest
+by hand from the card.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Run that covers it
+   * - A1
+     - serious
+     - With iref absent and 100 kohm beside the pin the cell is off. The
+       Widlar collector rises to 2.0 to 2.4 V of Vce at 2.6 V and the
+       doubler pair to 1.5 to 1.6 V.
+     - An Nx = 1 cascode on vb_da holds the Widlar collector near 0.65 V. A
+       35 kohm rhigh floor keeps about 30 uA in the doubler cascode.
+     - dcop (noref_vce, at most 1.43 V over the seven corners of the design
+       runs)
+   * - A2
+     - serious
+     - The same state stopped a transient with a time step too small.
+     - The floor current removes the zero-current state. The dcop transient
+       runs at every corner with iref absent.
+     - dcop
+   * - A3
+     - serious
+     - The drive does not follow the rsil to rppd ratio alone. The Widlar
+       current goes as rppd^-0.7, so tail times shunt moves about 9 %
+       between the resistor corners.
+     - The architecture now states rsil times rppd^-0.7. The crossed
+       corners include resistors against MIM at the hot low-supply points.
+     - make crossings; crossed.toml
+   * - A4
+     - serious
+     - The budget table still quoted the old cell's currents.
+     - Budgets quoted again from the runs of the new cell.
+     - chain at tt (README)
+   * - A5
+     - minor
+     - An Nx = 16 diode lies outside the card's Nx range of 1 to 10.
+     - Nx = 10 and 6 in parallel.
+     - dcop
+   * - A6
+     - minor
+     - The tail's Vce was 0.22 to 0.40 V at DC.
+     - vb_da raised by about 0.07 V and vcas_da moved to 0.85 of vcc. The
+       tail current did not change (6.77 and 6.78 mA at tt).
+     - dcop (tail Vce groups), chain at ss_cold
+   * - A7
+     - minor
+     - The specification's bias cell sets both stages from the reference.
+       vb_da and both cascode levels come from vcc.
+     - The architecture states which levels come from iref (the tail and
+       vb_fd, the two that set each stage's current) and which from vcc
+       (base and cascode levels, which set only voltages).
+     - review of the document
+   * - A8
+     - serious
+     - Found in the mismatch samples after the review: each npn13G2 instance
+       draws its own 10 % area factor, so the Widlar pair's Vbe differs by
+       about 3.7 mV (one sigma) across a 56 mV drop, and the tail varies by
+       about 6 %. Over the first three samples at tt pout_high spans 4.2 to
+       5.9 dBm and the DC power 44.7 to 50.7 mW. No row judges power under
+       mismatch, and rejection does not move with the common tail.
+     - None yet. Degenerating the reference device cuts the spread but makes
+       the tail follow iref nearly linearly, which costs the DC power margin
+       with an ideal reference (48.8 mW today).
+     - tail_mismatch (listed)

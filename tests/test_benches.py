@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,7 @@ import pytest
 import band
 import chain
 import dcop
+import drive
 import powerup
 import quiet
 import spectrum
@@ -83,8 +85,8 @@ def test_data_path_needs_signoff_dir(monkeypatch):
 def chain_signal(t, levels, fundamentals):
     """Differential output whose 2 f0 line and fundamental step with the chain's frequency plan."""
     v = np.zeros_like(t)
-    edges = [(0.0, 18.2e-9, "high", 30e9), (18.2e-9, 22.6e-9, "high", 28.5e9), (22.6e-9, 27e-9, "high", 32e9),
-             (27e-9, 45.2e-9, "low", 30e9), (45.2e-9, 49.6e-9, "low", 28.5e9), (49.6e-9, 54e-9, "low", 32e9)]
+    edges = [(0.0, 18.2e-9, "high", 30e9), (18.2e-9, 21.3e-9, "high", 28.5e9), (21.3e-9, 24.2e-9, "high", 32e9),
+             (24.2e-9, 36.4e-9, "low", 30e9), (36.4e-9, 39.5e-9, "low", 28.5e9), (39.5e-9, 43e-9, "low", 32e9)]
     for start, stop, mode, f0 in edges:
         inside = (t >= start) & (t < stop)
         second = amplitude_for_dbm(levels[(mode, f0)])
@@ -95,15 +97,15 @@ def chain_signal(t, levels, fundamentals):
 
 @pytest.mark.parametrize("worst_frequency", [28.5e9, 32e9])
 def test_chain_figures(tmp_path, worst_frequency):
-    t = np.arange(0, 53.7e-9, STEP)
+    t = np.arange(0, 42.4e-9, STEP)
     levels = {(mode, f0): (2.0 if mode == "high" else -5.0) + (f0 - 30e9) / 1e10 for mode in ("high", "low") for f0 in (28.5e9, 30e9, 32e9)}
     rejections = {key: 50.0 for key in levels}
     rejections[("high", worst_frequency)] = 31.0
     rejections[("low", 30e9)] = 27.0
     vd = chain_signal(t, levels, rejections)
-    pdc = np.where(t < 27e-9, 0.042, 0.028)
-    idrv = np.where(t < 27e-9, 7.7e-3, 5.9e-3)
-    idbl = np.where(t < 27e-9, 8.3e-3, 4.5e-3)
+    pdc = np.where(t < 24.2e-9, 0.042, 0.028)
+    idrv = np.where(t < 24.2e-9, 7.7e-3, 5.9e-3)
+    idbl = np.where(t < 24.2e-9, 8.3e-3, 4.5e-3)
     path = tmp_path / "chain.txt"
     write_wrdata(path, t, [vd, pdc, idrv, idbl])
     figures = chain.analyse(path)
@@ -120,7 +122,7 @@ def test_chain_figures(tmp_path, worst_frequency):
 
 
 def test_chain_finds_a_spur(tmp_path):
-    t = np.arange(0, 53.7e-9, STEP)
+    t = np.arange(0, 42.4e-9, STEP)
     levels = {(mode, f0): 0.0 for mode in ("high", "low") for f0 in (28.5e9, 30e9, 32e9)}
     vd = chain_signal(t, levels, {key: 60.0 for key in levels}) + 0.01 * np.sin(2 * np.pi * 83.3e9 * t)
     path = tmp_path / "chain.txt"
@@ -141,12 +143,12 @@ def test_chain_short_file_fails(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_band_ripple_in_both_orders(tmp_path, order):
-    t = np.arange(0, 40.8e-9, STEP)
+    t = np.arange(0, 32.3e-9, STEP)
     steps = sorted(band.PLAN)
     levels = {f0: 0.0 for f0 in steps}
     levels[steps[0]] = 1.5 * order
     levels[steps[-1]] = -1.5 * order
-    bounds = [0.0] + [18.4e-9 + 3.2e-9 * k for k in range(7)] + [41e-9]
+    bounds = [0.0] + [18.3e-9 + 2.0e-9 * k for k in range(7)] + [33e-9]
     vd = np.zeros_like(t)
     for index, f0 in enumerate(steps):
         inside = (t >= bounds[index]) & (t < bounds[index + 1])
@@ -160,19 +162,41 @@ def test_band_ripple_in_both_orders(tmp_path, order):
 
 # powerup
 
-@pytest.mark.parametrize("hot_group", [0, 10])
-def test_powerup_worst_vce_and_levels(tmp_path, hot_group):
-    t = np.arange(0, 57.3e-9, STEP)
-    level = np.where((t > 22.5e-9) & (t < 40e-9), 3.0, -2.0)
+def test_powerup_levels(tmp_path):
+    t = np.arange(0, 47.2e-9, STEP)
+    level = np.where((t > 22.5e-9) & (t < 35e-9), 3.0, -2.0)
     vd = amplitude_for_dbm(1.0) * 10 ** ((level - 1.0) / 20) * np.cos(4 * np.pi * 30e9 * t)
-    groups = [np.full_like(t, 1.0) for _ in windows.VCE_GROUPS]
-    groups[hot_group] = 1.2 + 0.3 * np.sin(2 * np.pi * 30e9 * t)
     path = tmp_path / "powerup.txt"
-    write_wrdata(path, t, [vd] + groups)
+    write_wrdata(path, t, [vd])
     figures = powerup.analyse(path)
     assert figures["pout_high_dbm"] == pytest.approx(3.0, abs=0.05)
     assert figures["pout_low_first_dbm"] == pytest.approx(-2.0, abs=0.05)
-    assert figures["vce_drive_max_v"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["return_error_db"] == pytest.approx(0.0, abs=0.01)
+
+
+# drive
+
+@pytest.mark.parametrize("hot_group, hot_range", [(0, "high"), (12, "low"), (7, "high")])
+def test_drive_worst_vce_in_either_range(tmp_path, hot_group, hot_range):
+    t = np.arange(0, 29.8e-9, STEP)
+    high = t < 15.5e-9
+    groups = [np.full_like(t, 1.0) for _ in windows.VCE_GROUPS]
+    ripple = 0.3 * np.sin(2 * np.pi * 30e9 * t)
+    inside = high if hot_range == "high" else ~high
+    groups[hot_group] = np.where(inside, 1.35, 1.1) + ripple
+    groups[3] = np.where(inside, 1.05, 1.25)
+    path = tmp_path / "drive.txt"
+    write_wrdata(path, t, groups)
+    figures = drive.analyse(path)
+    assert figures["vce_drive_max_v"] == pytest.approx(1.35, abs=1e-3)
+
+
+def test_drive_short_file_fails(tmp_path):
+    t = np.arange(0, 20e-9, STEP)
+    path = tmp_path / "drive.txt"
+    write_wrdata(path, t, [np.ones_like(t)] * len(windows.VCE_GROUPS))
+    with pytest.raises(ValueError):
+        drive.analyse(path)
 
 
 # quiet
@@ -277,7 +301,7 @@ def test_stability_takes_the_weaker_range(tmp_path, weak):
 
 # decks against the Vce table
 
-@pytest.mark.parametrize("deck", ["dcop.sp", "powerup.sp"])
+@pytest.mark.parametrize("deck", ["dcop.sp", "drive.sp"])
 def test_deck_vce_lines_follow_the_table(deck):
     text = (Path(windows.__file__).parent / deck).read_text()
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith("let vce")]
@@ -285,3 +309,78 @@ def test_deck_vce_lines_follow_the_table(deck):
     assert lines == expected
     vectors = " ".join(f"vce{index + 1}" for index in range(len(expected)))
     assert vectors in text
+
+
+# decks against the window plans
+
+def deck_times(deck):
+    """Nanosecond .param values of a deck, in seconds."""
+    text = (Path(windows.__file__).parent / deck).read_text()
+    times = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=([0-9.]+)n\b", line):
+                times[name] = float(value) * 1e-9
+    return times
+
+
+def fits(start, f0, opens, closes):
+    return opens < start and start + 2 * windows.PERIODS / f0 <= closes
+
+
+def test_chain_windows_fit_the_deck_plan():
+    times = deck_times("chain.sp")
+    edges = {"high": [1e-9, times["ta"], times["tb"], times["tc"]],
+             "low": [times["tc"], times["td"], times["te"], times["tend"]]}
+    for mode, plan in chain.PLAN.items():
+        for index, f0 in enumerate((30e9, 28.5e9, 32e9)):
+            assert fits(plan[f0], f0, edges[mode][index], edges[mode][index + 1]), (mode, f0)
+
+
+def test_band_windows_fit_the_deck_plan():
+    times = deck_times("band.sp")
+    edges = [1e-9] + [times[f"s{step}"] for step in range(1, 8)] + [times["tend"]]
+    for index, f0 in enumerate(sorted(band.PLAN)):
+        periods = 2 if index == 0 else 1
+        start = band.PLAN[f0]
+        assert edges[index] < start and start + periods * windows.PERIODS / f0 <= edges[index + 1], f0
+
+
+def test_fits_refuses_a_window_past_its_step():
+    assert fits(16e-9, 30e9, 1e-9, 18.2e-9)
+    assert not fits(16.1e-9, 30e9, 1e-9, 18.2e-9)
+    assert not fits(0.5e-9, 30e9, 1e-9, 18.2e-9)
+
+
+# unit widths in the core's schematic
+
+CIRCUITS = Path(__file__).resolve().parents[1] / "circuits"
+MATCHED_UNITS = (4, 8)
+
+
+def npn_widths(text):
+    widths = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and not line.startswith("*") and "npn13G2" in tokens:
+            fields = dict(token.split("=", 1) for token in tokens if "=" in token)
+            widths.append(int(fields.get("Nx", fields.get("nx", "1"))))
+    return widths
+
+
+def test_npn_widths_are_read():
+    assert npn_widths("xq1 c b e gnd npn13G2 Nx=9\n* xq2 c b e gnd npn13G2 Nx=4\nxq3 c b e gnd npn13G2") == [9, 1]
+
+
+@pytest.mark.parametrize("block", ["driver.spice", "doubler.spice", "bias.spice", "core.spice"])
+def test_no_width_divides_a_matched_side(block):
+    widths = npn_widths((CIRCUITS / block).read_text())
+    for width in widths:
+        assert not any(width > 1 and units % width == 0 for units in MATCHED_UNITS), f"{block}: Nx={width}"
+
+
+def test_matched_sides_are_unit_devices():
+    doubler = npn_widths((CIRCUITS / "doubler.spice").read_text())
+    driver = npn_widths((CIRCUITS / "driver.spice").read_text())
+    assert doubler.count(1) == 16
+    assert driver.count(1) == 16

@@ -1,0 +1,28 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import spectrum
+import windows
+
+F0 = 30e9
+
+# window start in each range (s), 12 ns after power-up and after the range switch
+PLAN = {"high": 13.0e-9, "low": 27.5e-9}
+
+
+def analyse(path):
+    count = len(windows.VCE_GROUPS)
+    t, vectors = spectrum.read_wrdata(path, count)
+    vce = {}
+    for phase, start in PLAN.items():
+        for name, values in zip(windows.VCE_GROUPS, vectors):
+            vce[(phase, name)] = windows.window_mean(t, values, F0, start, 2 * windows.PERIODS)
+    key, value = spectrum.worst(vce, lowest=False)
+    print(f"drive largest cycle-averaged Vce: {value:.4f} V in {key[1]}, {key[0]} range")
+    return {"vce_drive_max_v": value}
+
+
+if __name__ == "__main__":
+    windows.emit(analyse(windows.data_path("drive.txt")))

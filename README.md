@@ -6,8 +6,11 @@ mixers. An input balun feeds a differential cascode npn13G2 driver that runs in
 limiting on a range-switched tail. A second transformer drives a cascoded
 class-B push-push pair biased near cut-off, whose joined collectors carry the
 second harmonic into a 60 GHz tank with a 30 GHz trap and an output balun. A
-bias cell sets the tail from an external reference current. The range pin
-selects the high range (chest distance) or the low range (wrist).
+bias cell turns the external reference current into a PTAT current over a
+poly resistor and sets the driver tail and the doubler's base level from it.
+The doubler's drive then moves about 9 % between the kit's resistor corners
+and a few percent with the HBT's current gain. The range pin selects the high range (chest distance) or
+the low range (wrist).
 
 ```
           T1               core (drawn)                T2              core (drawn)             tank, trap, T3
@@ -95,7 +98,8 @@ The project needs these tools on the machine:
 ## Commands
 
 Main job, the whole chain at the typical corner, printing output power and
-rejection in both ranges at 28.5, 30 and 32 GHz:
+rejection in both ranges at 28.5, 30 and 32 GHz (missed rows are printed as
+missed, and the command fails only when the simulation could not run):
 
     make chain
 
@@ -103,6 +107,12 @@ Tests, the command that CI runs (pytest on the measurement code, then
 `signoff run` on each configuration in signoff/):
 
     make test
+
+The blocks' shortest benches at the sixteen crossed corners (transistors
+against resistors and MIM, either supply and temperature), outside CI, with
+the table in build/crossings/spec/table.md:
+
+    make crossings
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -112,7 +122,8 @@ Tests, the command that CI runs (pytest on the measurement code, then
 |---|---|
 | circuits/ | one block a file: driver, doubler, bias, core, coils, lodoubler (top level) |
 | benches/ | ngspice decks and their measurement scripts |
-| signoff/ | the configuration, the locked limits (copied unchanged) and the pending list |
+| signoff/ | the configurations (lodoubler.toml at the locked corners, crossed.toml at the two crossings held in CI), the locked limits (copied unchanged) and the pending list |
+| crossings/ | the sixteen crossed corners for `make crossings` |
 | tests/ | pytest tests of the measurement code, with tests/cases |
 | doc/ | architecture, design review and design notes |
 

@@ -24,7 +24,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+option method=gear reltol=5e-4
 save v(out_p) v(out_n) v(vsrc) i(vsup) v(iref) l.xdut.xnet.xt2.lpa#branch l.xdut.xnet.xt2.lpb#branch l.xdut.xnet.xt3.lpa#branch
 tran 0.5p 42.4n 0 0.5p
 let vd = v(out_p) - v(out_n)

@@ -18,7 +18,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+option method=gear reltol=5e-4
 save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.et) v(xdut.xcore.xbias.evb) v(xdut.xcore.xbias.ew) v(xdut.xcore.xbias.pc) v(xdut.xcore.xbias.rt) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail)
 tran 0.5p 29.8n 0 0.5p
 let vce1 = v(xdut.xcore.xdrv.ce_p)-v(xdut.xcore.xdrv.tail)

@@ -16,7 +16,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler_strap
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+option method=gear reltol=5e-4
 save v(out_p) v(out_n)
 tran 0.5p 30.4n 0 0.5p
 let vd = v(out_p) - v(out_n)

@@ -223,11 +223,12 @@ A clean clone took 228 CPU-minutes, about half of it in the chain's 25 runs
 (five corners and 20 mismatch samples), because every transient is bound by
 its 0.5 ps maximum step (the spur search needs eight samples a period at
 200 GHz) and about 25 of the chain's 54 ns were settling. These changes were
-kept. Each was compared with the earlier settings on the same circuit at tt,
-and, for the chain, on the first three mismatch samples:
+kept. Each was compared with the earlier settings on the same circuit (the
+one described here) at tt, and, for the chain, on the first three mismatch
+samples:
 
-- reltol 1e-3 in place of 1e-4 in chain, band, powerup and strap, with the
-  0.5 ps maximum step kept;
+- reltol 5e-4 in place of 1e-4 in chain, band, powerup, drive and strap,
+  with the 0.5 ps maximum step kept;
 - windows 0.8 ns after a frequency step in place of 2 ns, and 10 ns after a
   range switch in place of 15 ns (the output is within 0.03 dB of its 15 ns
   value by then, and the drift rows still read below 0.02 dB);
@@ -245,51 +246,67 @@ and, for the chain, on the first three mismatch samples:
      - Earlier settings
      - Kept settings
      - Move
-   * - chain pout_high
-     - 5.083 dBm
-     - 5.051 dBm
-     - -0.032 dB
-   * - chain pout_low
-     - -1.596 dBm
-     - -1.602 dBm
-     - -0.005 dB
-   * - chain doubler current, high
-     - 9.41 mA
-     - 9.37 mA
-     - -0.5 %
-   * - chain sample 1 pout_high
-     - 5.933 dBm
-     - 5.874 dBm
-     - -0.059 dB
-   * - chain sample 1 rejection, high and low
-     - 51.40 and 51.89 dBc
-     - 51.74 and 51.83 dBc
-     - +0.35 and -0.06 dB
-   * - band pout, 57 to 64 GHz
-     - 4.61 to 5.11 dBm
-     - 4.62 to 5.07 dBm
-     - -0.058 dB at most
-   * - band ripple
-     - 0.500 dB
-     - 0.452 dB
-     - -0.048 dB
-   * - powerup pout_high, low_first, low_return
-     - 5.083, -1.669, -1.599 dBm
-     - 5.032, -1.713, -1.618 dBm
+   * - chain pout_high at 28.5, 30 and 32 GHz
+     - 4.280, 4.728, 4.424 dBm
+     - 4.278, 4.699, 4.373 dBm
      - -0.051 dB at most
-   * - strap pout_high and low (reltol alone)
-     - 6.063 and -0.464 dBm
-     - 6.062 and -0.464 dBm
-     - -0.001 dB
+   * - chain pout_low at 28.5, 30 and 32 GHz
+     - -2.116, -1.605, -2.026 dBm
+     - -2.101, -1.613, -2.050 dBm
+     - -0.024 dB at most
+   * - chain driver and doubler current, high
+     - 7.379 and 9.029 mA
+     - 7.382 and 8.977 mA
+     - -0.6 % at most
+   * - chain pdc_high
+     - 46.92 mW
+     - 46.82 mW
+     - -0.2 %
+   * - chain pout_high, samples 1 to 3
+     - 5.608, 4.254, 3.878 dBm
+     - 5.556, 4.237, 3.852 dBm
+     - -0.076 dB at most (any frequency)
+   * - chain rejection, sample 1 (the worst), high and low
+     - 51.89 and 51.88 dBc
+     - 51.71 and 51.83 dBc
+     - -0.18 and -0.05 dB
+   * - chain rejection, samples 2 and 3, high and low
+     - 67.9, 71.7, 66.6, 69.2 dBc
+     - 69.5, 71.7, 67.0, 69.7 dBc
+     - +1.6 dB at most
+   * - band pout, 57 to 64 GHz
+     - 4.25 to 4.76 dBm
+     - 4.26 to 4.72 dBm
+     - -0.055 dB at most
+   * - band ripple
+     - 0.505 dB
+     - 0.466 dB
+     - -0.039 dB
+   * - powerup pout_high, low_first, low_return
+     - 4.731, -1.672, -1.607 dBm
+     - 4.682, -1.718, -1.628 dBm
+     - -0.049 dB at most
+   * - strap pout_high and low
+     - 5.718 and -0.471 dBm
+     - 5.720 and -0.475 dBm
+     - -0.004 dB at most
    * - drive_vce at 2.6 V (powerup to drive)
      - 1.3069 V
-     - 1.3062 V
-     - -0.7 mV
+     - 1.3063 V
+     - -0.6 mV
 
 The chain's and strap's spur lines (-67 to -77 dBm) and the nominal
 rejection at tt without mismatch (80 to 98 dBc) are at the simulator's
 numerical floor and move by several dB with any setting, so they are not
-compared. Two changes were tried and dropped: a 0.6 ps maximum step moved the
-band by up to -0.23 dB, and earlier kicks in the quiet bench moved its
-slowest decay from 49.6 to 45.7 dB, because the driver's common mode still
-drifts thermally 18 ns after power-up.
+compared. Rejections of 67 to 72 dBc (samples 2 and 3) moved by up to
+1.6 dB. At that level the earlier settings themselves read about 2 dB away
+from a run at a 0.25 ps step, so the move is within the simulator's
+accuracy there, and the worst sample, which sets the rejection rows, moved
+0.18 dB. Three changes were tried and dropped. reltol 1e-3 cost the same
+CPU as 5e-4 but raised the simulator's floor of non-harmonic lines at the
+fast-HBT crossings to -52.7 dBm (xfss_24_hot, 11.6 GHz beside the carrier,
+-62.6 dBm at 5e-4 and -62.8 dBm at 1e-4), 2.7 dB short of the spur limit, and
+read output power 0.22 dB low there. A 0.6 ps maximum step moved the band by
+up to -0.23 dB. Earlier kicks in the quiet bench moved its slowest decay from
+49.6 to 45.7 dB, because the driver's common mode still drifts thermally
+18 ns after power-up.

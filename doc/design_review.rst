@@ -301,7 +301,7 @@ name another command.
      - serious
      - A clean clone took 228 CPU-minutes, about 114 minutes on two cores,
        before extraction.
-     - reltol 1e-3 on the driven benches, windows 0.8 ns after a frequency
+     - reltol 5e-4 on the driven benches, windows 0.8 ns after a frequency
        step and 10 ns after a range switch, a short drive bench in place of
        the powerup runs at 2.6 V, and the two crossings in a configuration
        of their own. The comparison against the earlier settings is in the

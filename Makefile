@@ -5,6 +5,9 @@ CROSSING_BENCHES := stability stability_strap dcop drive band chain
 CROSSINGS := $(shell sed -n 's/^name = "\(x[a-z]*_[0-9]*_[a-z]*\)"/\1/p' crossings/lodoubler.toml | paste -sd, -)
 JOBS ?= $(shell nproc)
 
+# at most four signoff jobs: eight ngspice runs on eight cores cost about 15 % more CPU each
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 .PHONY: all chain crossings test pytest signoff deps clean
 
 all: test
@@ -27,7 +30,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
 test: pytest signoff
 

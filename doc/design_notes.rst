@@ -126,6 +126,65 @@ flattens the ff_cold side. The last line was kept. It costs about 1 dB of
 margin on pout_high at ss_hot (-2.0 dBm at 60 GHz, -3.8 dBm at 64 GHz) and
 raises the DC power at tt to 46 mW.
 
+Crossed corners
+---------------
+
+The blocks' shortest benches (stability, stability_strap, dcop, drive, band
+and chain) were run once, outside CI, at the sixteen crossings of
+crossings/lodoubler.toml: HBT and MOS slow or fast against resistors and MIM
+slow or fast, at 2.4 and 2.6 V and at -20 and 85 C, and resistors against
+MIM at the hot low-supply points (``make crossings``, with the chain, band
+and drive runs repeated at the kept reltol of 5e-4). The first schematic
+failed at xfss_24_hot (doubler 17.2 mA, driver 10.1 mA, K 0.957) and at
+xsff_24_hot (pout_high -8.1 dBm, pout_low -13.7 dBm), which the entry below
+describes. The schematic described here holds every row at every crossing.
+The worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst of the sixteen crossings
+   * - pout_high
+     - at least -4 dBm
+     - -0.01 dBm (xsfs_24_hot)
+   * - pout_low
+     - at least -12 dBm
+     - -6.46 dBm (xsfs_24_hot)
+   * - flatness
+     - at most 3 dB
+     - 2.15 dB (xsss_26_hot)
+   * - band_pout_min
+     - at least -4 dBm
+     - -1.63 dBm (xsfs_24_hot)
+   * - rollett_k and edwards_mu, with and without straps
+     - at least 1
+     - 2.30 and 1.25 (xfss_24_cold)
+   * - vce_max, noref_vce (2.6 V)
+     - at most 1.5 V
+     - 1.37 V (xfss_26_hot), 1.43 V (xfsf_24_hot)
+   * - drive_vce (2.6 V)
+     - at most 1.5 V
+     - 1.38 V (xsff_24_cold)
+   * - driver_current_high and low
+     - at most 10 and 8 mA
+     - 8.66 and 6.35 mA (xffs_24_hot)
+   * - spur
+     - at most -50 dBm
+     - -56.7 dBm (xfss_26_hot)
+   * - range_open
+     - at most 2 %
+     - 0.17 % (xfff_24_cold)
+   * - chain_drift and band_drift
+     - at most 0.1 dB
+     - 0.018 dB
+
+DC power and the doubler's current are rows at tt alone. At the crossings
+they reach 66 mW and 14.9 mA (xfss_26_hot, fast HBT against high resistors
+at 85 C), where the drive over Vt is largest. Two of the crossings,
+xfss_24_hot and xsff_24_hot, are held in CI by signoff/crossed.toml.
+
 Output power following the resistor to HBT corner ratio
 -------------------------------------------------------
 
@@ -306,7 +365,17 @@ accuracy there, and the worst sample, which sets the rejection rows, moved
 CPU as 5e-4 but raised the simulator's floor of non-harmonic lines at the
 fast-HBT crossings to -52.7 dBm (xfss_24_hot, 11.6 GHz beside the carrier,
 -62.6 dBm at 5e-4 and -62.8 dBm at 1e-4), 2.7 dB short of the spur limit, and
-read output power 0.22 dB low there. A 0.6 ps maximum step moved the band by
+read output power 0.22 dB low there. At ff_cold the chain and strap still
+read -57.0 and -55.9 dBm at 5e-4. Whether those lines are the simulator's
+floor or the circuit's was not run at 1e-4. A 0.6 ps maximum step moved the band by
 up to -0.23 dB. Earlier kicks in the quiet bench moved its slowest decay from
 49.6 to 45.7 dB, because the driver's common mode still drifts thermally
 18 ns after power-up.
+
+With these changes and at most four signoff jobs at a time (eight ngspice
+runs on eight cores cost about 15 % more CPU each), the whole ``.ci/run``
+stays above the 110 CPU-minute aim (README). The aim stays open (ci_cpu in
+signoff/pending). The chain's 25 runs take about half, and each is bound by
+the 0.5 ps step and by the thermal settling (15 ns after power-up and 10 ns
+after the range switch).
+

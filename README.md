@@ -30,48 +30,63 @@ core. The design is described in [doc/architecture.rst](doc/architecture.rst).
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run signoff/lodoubler.toml` in CI's run of `make test`. Worst is the
-worst of the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or of the
-mismatch samples. The rejection rows are the worst of 20 fixed-seed mismatch
-samples at tt and of 28.5, 30 and 32 GHz in. Rows named after the locked
-limits are the specification's, the others are the project's own. The strap
-rows repeat a bench with an estimated 25 pH on both cascode base straps,
-which no extraction can give.
+`signoff run` in a `.ci/run` of commit 6c0e2c6 in a fresh clone. Worst is
+the worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+or of the mismatch samples. The rejection rows are the worst of 20 fixed-seed
+mismatch samples at tt and of 28.5, 30 and 32 GHz in. Rows named after the
+locked limits are the specification's, the others are the project's own. The
+strap rows repeat a bench with 25 pH on both cascode base straps, which no
+extraction can give.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| pout_high | at least -4 dBm | 3.31 | -2.02 | ss_hot | met |
-| pout_low | at least -12 dBm | -1.71 | -6.43 | ss_hot | met |
-| rejection_high | at least 25 dBc | | 45.9 | tt, sample 15 | met |
-| rejection_low | at least 25 dBc | | 45.4 | tt, sample 15 | met |
-| rejection_high_stretch | at least 35 dBc | | 45.9 | tt, sample 15 | met (stretch) |
-| rejection_low_stretch | at least 35 dBc | | 45.4 | tt, sample 15 | met (stretch) |
-| flatness | at most 3 dB | 0.46 | 2.48 | ss_hot | met |
-| pdc_high | at most 50 mW | 46.3 | 46.3 | tt | met |
-| rollett_k | at least 1 | 1.60 | 1.19 | ff_cold | met |
-| edwards_mu | at least 1 | 1.10 | 1.03 | ff_cold | met |
+| pout_high | at least -4 dBm | 4.70 | 0.97 | ss_cold | met |
+| pout_low | at least -12 dBm | -1.61 | -5.52 | ss_cold | met |
+| rejection_high | at least 25 dBc | | 47.3 | tt, sample 15 | met |
+| rejection_low | at least 25 dBc | | 47.8 | tt, sample 15 | met |
+| rejection_high_stretch | at least 35 dBc | | 47.3 | tt, sample 15 | met (stretch) |
+| rejection_low_stretch | at least 35 dBc | | 47.8 | tt, sample 15 | met (stretch) |
+| flatness | at most 3 dB | 0.47 | 2.26 | ss_hot | met |
+| band_pout_min | at least -4 dBm | 4.26 | -0.67 | ss_hot | met |
+| pdc_high | at most 50 mW | 46.8 | 46.8 | tt | met |
+| rollett_k | at least 1 | 3.39 | 2.89 | ff_cold | met |
+| edwards_mu | at least 1 | 1.37 | 1.34 | ss_cold | met |
 | model_error | at most 1 dB | | | | open, no model yet |
-| vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.37 | ff_hot | met |
-| function_tt | at least -4 dBm | 3.39 | 3.39 | tt | met |
-| function | at least -4 dBm | 3.39 | -1.99 | ss_hot | met |
-| quiet | at most -60 dBm | -182 | -175 | ff_cold | met |
-| drive_vce (2.6 V) | at most 1.5 V | 1.31 | 1.38 | ss_cold | met |
-| noref_vce (2.6 V) | at most 1.5 V | 1.30 | 1.37 | ff_hot | met |
-| range_open | at most 2 % | 0.02 | 0.03 | ss_cold | met |
-| driver_current_high | at most 10 mA | 8.21 | 9.04 | ff_hot | met |
-| driver_current_low | at most 8 mA | 6.31 | 6.98 | ff_hot | met |
-| doubler_current_high | at most 6.5 mA | 8.36 | 8.36 | tt | open |
-| doubler_current_low | at most 4 mA | 4.76 | 4.76 | tt | open |
-| spur | at most -50 dBm | -72.1 | -65.8 | ff_cold | met |
-| kick_decay | at least 20 dB | 70.6 | 44.6 | ff_cold | met |
-| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.013 | 0.023 | ff_cold | met |
-| strap_spur | at most -50 dBm | -70.1 | -61.0 | ff_hot | met |
-| strap_rollett_k | at least 1 | 1.29 | 0.67 | ff_cold | open |
-| strap_edwards_mu | at least 1 | 1.05 | 0.93 | ff_cold | open |
+| vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.36 | ff_hot | met |
+| function_tt | at least -4 dBm | 4.68 | 4.68 | tt | met |
+| function | at least -4 dBm | 4.68 | 0.93 | ss_cold | met |
+| quiet | at most -60 dBm | -178 | -173 | ss_cold | met |
+| drive_vce (2.6 V) | at most 1.5 V | 1.31 | 1.37 | ss_cold | met |
+| noref_vce (2.6 V) | at most 1.5 V | 1.34 | 1.41 | ss_hot | met |
+| range_open | at most 2 % | 0.14 | 0.16 | ff_cold | met |
+| driver_current_high | at most 10 mA | 7.38 | 8.79 | ff_hot | met |
+| driver_current_low | at most 8 mA | 5.34 | 6.42 | ff_hot | met |
+| doubler_current_high | at most 6.5 mA | 8.98 | 8.98 | tt | open |
+| doubler_current_low | at most 4 mA | 4.48 | 4.48 | tt | open |
+| spur | at most -50 dBm | -76.0 | -57.0 | ff_cold | met |
+| kick_decay | at least 20 dB | 49.8 | 48.4 | ss_hot | met |
+| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.009 | 0.021 | ff_hot | met |
+| strap_spur | at most -50 dBm | -68.3 | -55.9 | ff_cold | met |
+| strap_rollett_k | at least 1 | 3.39 | 2.88 | ff_cold | met |
+| strap_edwards_mu | at least 1 | 1.36 | 1.34 | ss_cold | met |
+
+signoff/crossed.toml holds the two crossings where the first schematic
+failed, in the same run:
+
+| Row | Limit | xfss_24_hot | xsff_24_hot | Status |
+|---|---|---|---|---|
+| crossed_pout_high | at least -4 dBm | 7.77 | 0.77 | met |
+| crossed_pout_low | at least -12 dBm | 2.14 | -5.70 | met |
+| crossed_driver_current_high | at most 10 mA | 7.87 | 7.99 | met |
+| crossed_driver_current_low | at most 8 mA | 5.73 | 5.97 | met |
+| crossed_spur | at most -50 dBm | -62.6 | -83.0 | met |
+| crossed_drift | at most 0.1 dB | 0.007 | 0.012 | met |
+| crossed_rollett_k, crossed_edwards_mu | at least 1 | 2.61, 1.27 | 4.65, 1.45 | met |
+| crossed_strap_rollett_k, crossed_strap_edwards_mu | at least 1 | 2.60, 1.27 | 4.64, 1.45 | met |
 
 Rows marked open stand in [signoff/pending](signoff/pending) with their reason,
 together with every part that is not built yet (the model, the layout, the
-planted faults and the datasheet).
+planted faults and the datasheet) and the findings still open.
 
 ## Ports
 
@@ -129,9 +144,11 @@ the table in build/crossings/spec/table.md:
 
 ## Run time
 
-A whole `make test` in a fresh clone with an empty HOME, on an 8-core machine,
-took 26 min 8 s of wall time and 189 CPU-minutes (pytest 25 s, the rest
-`signoff run`, whose spec check took 1534 s). The longest single ngspice run
-was the chain bench at ff_cold, 4 min 50 s of wall time with eight runs in
-parallel. The aim is 30 minutes on 8 cores. On a 2-core machine the same CPU
-time would take about 95 minutes, an estimate that was not run.
+A whole `.ci/run` in a fresh clone with an empty HOME, on an 8-core machine,
+took 22 min 26 s of wall time and 149.6 CPU-minutes (148.2 user and 1.4 sys,
+measured with `time`; pytest 27 s, signoff/crossed.toml 182 s and the spec
+check of signoff/lodoubler.toml 1129 s of wall time). The aim is 110
+CPU-minutes, so that the extracted core still fits under 150. It is not met:
+the chain's 25 runs (five corners and 20 mismatch samples) take about half,
+each bound by the 0.5 ps step that the spur search needs. On a 2-core machine
+the same CPU time would take about 75 minutes, an estimate that was not run.

@@ -181,7 +181,7 @@ The worst figures:
      - 0.018 dB
 
 DC power and the doubler's current are rows at tt alone. At the crossings
-they reach 66 mW and 14.9 mA (xfss_26_hot, fast HBT against high resistors
+they reach 66.4 mW and 15.0 mA (xfss_26_hot, fast HBT against high resistors
 at 85 C), where the drive over Vt is largest. Two of the crossings,
 xfss_24_hot and xsff_24_hot, are held in CI by signoff/crossed.toml.
 
@@ -374,7 +374,8 @@ up to -0.23 dB. Earlier kicks in the quiet bench moved its slowest decay from
 
 With these changes and at most four signoff jobs at a time (eight ngspice
 runs on eight cores cost about 15 % more CPU each), the whole ``.ci/run``
-stays above the 110 CPU-minute aim (README). The aim stays open (ci_cpu in
+took 139.2 CPU-minutes (149.6 with eight jobs), above the 110 CPU-minute
+aim. The aim stays open (ci_cpu in
 signoff/pending). The chain's 25 runs take about half, and each is bound by
 the 0.5 ps step and by the thermal settling (15 ns after power-up and 10 ns
 after the range switch).

@@ -305,7 +305,8 @@ name another command.
        step and 10 ns after a range switch, a short drive bench in place of
        the powerup runs at 2.6 V, and the two crossings in a configuration
        of their own. The comparison against the earlier settings is in the
-       design notes.
+       design notes. The aim of 110 CPU-minutes is not met: 139.2 with at
+       most four signoff jobs (ci_cpu, listed).
      - ``time .ci/run`` (README)
    * - D8
      - serious

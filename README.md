@@ -30,7 +30,9 @@ core. The design is described in [doc/architecture.rst](doc/architecture.rst).
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run` in a `.ci/run` of commit 6c0e2c6 in a fresh clone. Worst is
+`signoff run` in a `.ci/run` of commit 06041bc in a fresh clone (a run of
+6c0e2c6, which differs only in signoff's job count and the pending list,
+gave the same figures). Worst is
 the worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
 or of the mismatch samples. The rejection rows are the worst of 20 fixed-seed
 mismatch samples at tt and of 28.5, 30 and 32 GHz in. Rows named after the
@@ -144,11 +146,14 @@ the table in build/crossings/spec/table.md:
 
 ## Run time
 
-A whole `.ci/run` in a fresh clone with an empty HOME, on an 8-core machine,
-took 22 min 26 s of wall time and 149.6 CPU-minutes (148.2 user and 1.4 sys,
-measured with `time`; pytest 27 s, signoff/crossed.toml 182 s and the spec
-check of signoff/lodoubler.toml 1129 s of wall time). The aim is 110
-CPU-minutes, so that the extracted core still fits under 150. It is not met:
-the chain's 25 runs (five corners and 20 mismatch samples) take about half,
-each bound by the 0.5 ps step that the spur search needs. On a 2-core machine
-the same CPU time would take about 75 minutes, an estimate that was not run.
+A whole `.ci/run` of commit 06041bc in a fresh clone with an empty HOME, on
+an 8-core machine with at most four signoff jobs, took 37 min 29 s of wall
+time and 139.2 CPU-minutes (138.0 user and 1.3 sys, measured with `time`;
+pytest 15 s, signoff/crossed.toml 131 s and the spec check of
+signoff/lodoubler.toml 2097 s of wall time). With eight jobs the same work
+took 22 min 26 s and 149.6 CPU-minutes. The aim is 110 CPU-minutes, so that
+the extracted core still fits under 150. It is not met (ci_cpu in
+signoff/pending): the chain's 25 runs (five corners and 20 mismatch samples)
+take about half, each bound by the 0.5 ps step that the spur search needs
+and by 25 ns of thermal settling. On a 2-core machine the same CPU time
+would take about 70 minutes, an estimate that was not run.

@@ -23,7 +23,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.et) v(xdut.xcore.xbias.evb) v(xdut.xcore.xbias.ew) v(xdut.xcore.xbias.pc) v(xdut.xcore.xbias.rt) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail) i(vsup) l.xdut.xnet.xt2.lpa#branch l.xdut.xnet.xt2.lpb#branch l.xdut.xnet.xt3.lpa#branch
+save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.et) v(xdut.xcore.xbias.evb) v(xdut.xcore.xbias.ew) v(xdut.xcore.xbias.pc) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.rt) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail) i(vsup) l.xdut.xnet.xt2.lpa#branch l.xdut.xnet.xt2.lpb#branch l.xdut.xnet.xt3.lpa#branch
 tran 2p 85n 0 10p
 let vce1 = v(xdut.xcore.xdrv.ce_p)-v(xdut.xcore.xdrv.tail)
 let vce2 = v(xdut.xcore.xdrv.ce_n)-v(xdut.xcore.xdrv.tail)
@@ -35,12 +35,13 @@ let vce7 = v(xdut.xcore.xdbl.cn)
 let vce8 = v(xdut.fd_out)-v(xdut.xcore.xdbl.cn)
 let vce9 = v(iref)
 let vce10 = v(xdut.xcore.xbias.pc)-v(xdut.xcore.xbias.ew)
-let vce11 = v(xdut.xcore.xbias.rt)-v(xdut.xcore.xbias.et)
-let vce12 = v(xdut.vb_da)-v(xdut.xcore.xbias.evb)
-let vce13 = v(xdut.vb_fd)
+let vce11 = v(xdut.xcore.xbias.pg)-v(xdut.xcore.xbias.pc)
+let vce12 = v(xdut.xcore.xbias.rt)-v(xdut.xcore.xbias.et)
+let vce13 = v(xdut.vb_da)-v(xdut.xcore.xbias.evb)
+let vce14 = v(xdut.vb_fd)
 let idrv = l.xdut.xnet.xt2.lpb#branch - l.xdut.xnet.xt2.lpa#branch
 let idbl = -l.xdut.xnet.xt3.lpa#branch
 let isup = -i(vsup)
-wrdata dcop.txt vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13 idrv idbl isup
+wrdata dcop.txt vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13 vce14 idrv idbl isup
 .endc
 .end

@@ -19,7 +19,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 .control
 set num_threads=1
 option method=gear reltol=5e-4
-save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.et) v(xdut.xcore.xbias.evb) v(xdut.xcore.xbias.ew) v(xdut.xcore.xbias.pc) v(xdut.xcore.xbias.rt) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail)
+save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.et) v(xdut.xcore.xbias.evb) v(xdut.xcore.xbias.ew) v(xdut.xcore.xbias.pc) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.rt) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail)
 tran 0.5p 29.8n 0 0.5p
 let vce1 = v(xdut.xcore.xdrv.ce_p)-v(xdut.xcore.xdrv.tail)
 let vce2 = v(xdut.xcore.xdrv.ce_n)-v(xdut.xcore.xdrv.tail)
@@ -31,9 +31,10 @@ let vce7 = v(xdut.xcore.xdbl.cn)
 let vce8 = v(xdut.fd_out)-v(xdut.xcore.xdbl.cn)
 let vce9 = v(iref)
 let vce10 = v(xdut.xcore.xbias.pc)-v(xdut.xcore.xbias.ew)
-let vce11 = v(xdut.xcore.xbias.rt)-v(xdut.xcore.xbias.et)
-let vce12 = v(xdut.vb_da)-v(xdut.xcore.xbias.evb)
-let vce13 = v(xdut.vb_fd)
-wrdata drive.txt vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13
+let vce11 = v(xdut.xcore.xbias.pg)-v(xdut.xcore.xbias.pc)
+let vce12 = v(xdut.xcore.xbias.rt)-v(xdut.xcore.xbias.et)
+let vce13 = v(xdut.vb_da)-v(xdut.xcore.xbias.evb)
+let vce14 = v(xdut.vb_fd)
+wrdata drive.txt vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13 vce14
 .endc
 .end

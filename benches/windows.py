@@ -26,6 +26,7 @@ VCE_GROUPS = {
     "dbl_cascode": (TOP + "fd_out", CORE + "xdbl.cn"),
     "bias_reference": ("iref", None),
     "bias_widlar": (CORE + "xbias.pc", CORE + "xbias.ew"),
+    "bias_widlar_cascode": (CORE + "xbias.pg", CORE + "xbias.pc"),
     "bias_tail_reference": (CORE + "xbias.rt", CORE + "xbias.et"),
     "bias_vb_da": (TOP + "vb_da", CORE + "xbias.evb"),
     "bias_vb_fd": (TOP + "vb_fd", None),

@@ -256,7 +256,10 @@ transient in that state stopped with a time step too small. A cascode with
 its base on vb_da now holds the Widlar collector near 0.65 V, and a 35 kohm
 rhigh from the doubler's common collector node to ground keeps about 30 uA
 in its cascode. The dcop run then reads at most 1.43 V with iref absent
-(doubler pair, xfss_24_hot at 2.6 V) and runs at every corner.
+(doubler pair, xfss_24_hot at 2.6 V) and runs at every corner. The Widlar
+cascode is a Vce group of its own in dcop and drive, and reads at most
+1.17 V (ff_cold at 2.6 V, iref absent; ``signoff sim signoff/lodoubler.toml
+dcop drive`` at the five locked corners).
 
 DC power at the limit
 ---------------------

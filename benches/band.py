@@ -6,8 +6,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spectrum
 import windows
 
-# input frequency and first window (s); later windows open 0.8 ns after each step
-PLAN = {28.5e9 + 0.5e9 * step: (16.0e-9 if step == 0 else 18.3e-9 + 2.0e-9 * (step - 1) + 0.8e-9) for step in range(8)}
+# input frequency and first window (s); later windows open 0.5 ns after each step
+PLAN = {28.5e9 + 0.5e9 * step: (11.0e-9 if step == 0 else 13.3e-9 + 1.7e-9 * (step - 1) + 0.5e-9) for step in range(8)}
 
 
 def analyse(path):

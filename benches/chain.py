@@ -8,8 +8,8 @@ import windows
 
 # first window of each pair (s), 32 input periods each
 PLAN = {
-    "high": {28.5e9: 19.0e-9, 30e9: 16.0e-9, 32e9: 22.1e-9},
-    "low": {28.5e9: 37.2e-9, 30e9: 34.2e-9, 32e9: 40.3e-9},
+    "high": {28.5e9: 14.0e-9, 30e9: 11.0e-9, 32e9: 17.1e-9},
+    "low": {28.5e9: 30.2e-9, 30e9: 27.2e-9, 32e9: 33.3e-9},
 }
 
 

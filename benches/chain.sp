@@ -3,9 +3,11 @@ chain: both ranges at 28.5, 30 and 32 GHz in one transient
 .include $ROOT/benches/fixture.spice
 
 * frequency plan (s), continuous phase through the steps
-* windows open 0.8 ns after a frequency step and 10 ns after the range switch
+* windows open 10 ns after the supply ramp, 0.8 ns after a frequency step and 8 ns after
+* the range switch
+* (0.5 ns leaves the previous carrier at -54 dBm beside the new one at hot crossings)
 .param f1=30g f2=28.5g f3=32g
-.param ta=18.2n tb=21.3n tc=24.2n td=36.4n te=39.5n tend=42.4n
+.param ta=13.2n tb=16.3n tc=19.2n td=29.4n te=32.5n tend=35.4n
 .param ca={f1*ta} cb={ca+f2*(tb-ta)} cc={cb+f3*(tc-tb)} cd={cc+f1*(td-tc)} ce={cd+f2*(te-td)} cend={ce+f3*(tend-te)}
 
 * supply and reference together at power-up, range high, low from tc
@@ -26,7 +28,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 set num_threads=1
 option method=gear reltol=5e-4
 save v(out_p) v(out_n) v(vsrc) i(vsup) v(iref) l.xdut.xnet.xt2.lpa#branch l.xdut.xnet.xt2.lpb#branch l.xdut.xnet.xt3.lpa#branch
-tran 0.5p 42.4n 0 0.5p
+tran 0.5p 35.4n 0 0.5p
 let vd = v(out_p) - v(out_n)
 let pdc = -v(vsrc)*i(vsup) + v(iref)*100u
 let idrv = l.xdut.xnet.xt2.lpb#branch - l.xdut.xnet.xt2.lpa#branch

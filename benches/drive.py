@@ -8,8 +8,8 @@ import windows
 
 F0 = 30e9
 
-# window start in each range (s), 12 ns after power-up and after the range switch
-PLAN = {"high": 13.0e-9, "low": 27.5e-9}
+# window start in each range (s), 10 ns after the supply ramp and 8 ns after the range switch
+PLAN = {"high": 11.0e-9, "low": 21.2e-9}
 
 
 def analyse(path):

@@ -8,8 +8,8 @@ import windows
 
 F0 = 30e9
 
-# first window of each pair (s), 15 ns after the reference and 10 ns after a range switch
-PLAN = {"low_first": 20.0e-9, "high": 32.5e-9, "low_return": 45.0e-9}
+# first window of each pair (s), 13 ns after the reference and 8 ns after a range switch
+PLAN = {"low_first": 16.0e-9, "high": 26.2e-9, "low_return": 36.4e-9}
 
 
 def analyse(path):

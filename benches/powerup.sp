@@ -2,10 +2,10 @@ powerup: supply ramp in the low range, switch to high, then back to low
 .include $ROOT/circuits/lodoubler.spice
 .include $ROOT/benches/fixture.spice
 
-* reference after the supply, low at power-up, high from 22.5 ns, low again from 35 ns
+* reference after the supply, low at power-up, high from 18.2 ns, low again from 28.4 ns
 vsup vsrc 0 pwl(0 0 1n {vdd})
-iiref 0 iref pwl(0 0 4n 0 5n {iref_ua*1u})
-vrange rsrc 0 pwl(0 0 22.5n 0 22.55n {vdd} 35n {vdd} 35.05n 0)
+iiref 0 iref pwl(0 0 2n 0 3n {iref_ua*1u})
+vrange rsrc 0 pwl(0 0 18.2n 0 18.25n {vdd} 28.4n {vdd} 28.45n 0)
 
 * 30 GHz at 0 dBm available from 100 ohm differential
 venv env 0 pwl(0 0 1n 0 2n 1)
@@ -19,7 +19,7 @@ xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 set num_threads=1
 option method=gear reltol=5e-4
 save v(out_p) v(out_n)
-tran 0.5p 47.2n 0 0.5p
+tran 0.5p 38.6n 0 0.5p
 let vd = v(out_p) - v(out_n)
 wrdata powerup.txt vd
 .endc

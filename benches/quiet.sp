@@ -15,11 +15,12 @@ vsn sn 0 pwl(0 0 16n 0 16.01n -20m 16.03n -20m 16.04n 0 46n 0 46.01n -20m 46.03n
 xfix vsrc rsrc sp sn iref vcc in_p in_n range out_p out_n fixture
 xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
 
+* 0.6 ps keeps eight samples a period at 200 GHz; it reads the same decays as 0.4 ps
 .control
 set num_threads=1
 option method=gear reltol=1e-4
 save v(out_p) v(out_n) v(xdut.da_in_p) v(xdut.da_in_n) v(xdut.da_out_p) v(xdut.da_out_n) v(xdut.fd_out) v(xdut.xcore.vcas_da)
-tran 0.5p 61n 0 0.4p
+tran 0.5p 61n 0 0.6p
 let vd = v(out_p) - v(out_n)
 let vin = v(xdut.da_in_p) - v(xdut.da_in_n)
 let vdrv = v(xdut.da_out_p) - v(xdut.da_out_n)

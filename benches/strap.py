@@ -8,8 +8,8 @@ import windows
 
 F0 = 30e9
 
-# first window of each pair (s), 15 ns after power-up and 10 ns after the range switch
-PLAN = {"high": 16.0e-9, "low": 28.2e-9}
+# first window of each pair (s), 10 ns after the supply ramp and 8 ns after the range switch
+PLAN = {"high": 11.0e-9, "low": 21.2e-9}
 
 
 def analyse(path):

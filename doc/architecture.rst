@@ -163,8 +163,8 @@ Verification
 Bench            What it runs                                                Rows
 ===============  ==========================================================  ==========================================
 chain            whole circuit, one transient, both ranges at 28.5, 30 and   pout, rejection, pdc, currents, spur,
-                 32 GHz, windows 15 ns after power-up and 10 ns after the    drift
-                 range switch
+                 32 GHz, windows 10 ns after the supply ramp, 8 ns after     drift
+                 the range switch and 0.5 ns after a frequency step
 band             high range, eight inputs 28.5 to 32 GHz in one transient    flatness, drift
 stability        core's driver ports, four-port S-parameters 1 to 100 GHz,   rollett_k, edwards_mu
                  differential and common mode, both ranges
@@ -173,8 +173,8 @@ dcop             quiescent point in both ranges, the range pin open, then    vce
 powerup          supply ramp in the low range, iref after vcc, switch to     function, drift
                  high, back to low
 drive            high range from power-up, then low, 30 GHz at 0 dBm,        drive_vce
-                 cycle-averaged Vce of every HBT group 12 ns after each
-                 bias event
+                 cycle-averaged Vce of every HBT group 10 ns after the
+                 supply ramp and 8 ns after the range switch
 quiet            no drive, a 20 ps differential kick and a 20 ps supply      quiet, kick_decay
                  kick in each range
 strap            whole circuit with 25 pH on both cascode base straps, 30    strap_spur

@@ -138,7 +138,8 @@ and drive runs repeated at the kept reltol of 5e-4). The first schematic
 failed at xfss_24_hot (doubler 17.2 mA, driver 10.1 mA, K 0.957) and at
 xsff_24_hot (pout_high -8.1 dBm, pout_low -13.7 dBm), which the entry below
 describes. The schematic described here holds every row at every crossing.
-The worst figures:
+The worst figures, from ``make crossings`` with the benches' timelines of the
+second CPU cut (the last entry):
 
 .. list-table::
    :header-rows: 1
@@ -148,16 +149,16 @@ The worst figures:
      - Worst of the sixteen crossings
    * - pout_high
      - at least -4 dBm
-     - -0.01 dBm (xsfs_24_hot)
+     - 0.02 dBm (xsfs_24_hot)
    * - pout_low
      - at least -12 dBm
-     - -6.46 dBm (xsfs_24_hot)
+     - -6.45 dBm (xsfs_24_hot)
    * - flatness
      - at most 3 dB
-     - 2.15 dB (xsss_26_hot)
+     - 2.16 dB (xsss_26_hot)
    * - band_pout_min
      - at least -4 dBm
-     - -1.63 dBm (xsfs_24_hot)
+     - -1.62 dBm (xsfs_24_hot)
    * - rollett_k and edwards_mu, with and without straps
      - at least 1
      - 2.30 and 1.25 (xfss_24_cold)
@@ -169,16 +170,16 @@ The worst figures:
      - 1.38 V (xsff_24_cold)
    * - driver_current_high and low
      - at most 10 and 8 mA
-     - 8.66 and 6.35 mA (xffs_24_hot)
+     - 8.69 and 6.35 mA (xffs_24_hot)
    * - spur
      - at most -50 dBm
-     - -56.7 dBm (xfss_26_hot)
+     - -56.4 dBm (xfsf_24_hot)
    * - range_open
      - at most 2 %
      - 0.17 % (xfff_24_cold)
    * - chain_drift and band_drift
      - at most 0.1 dB
-     - 0.018 dB
+     - 0.021 dB
 
 DC power and the doubler's current are rows at tt alone. At the crossings
 they reach 66.4 mW and 15.0 mA (xfss_26_hot, fast HBT against high resistors
@@ -383,3 +384,114 @@ signoff/pending). The chain's 25 runs take about half, and each is bound by
 the 0.5 ps step and by the thermal settling (15 ns after power-up and 10 ns
 after the range switch).
 
+
+CI still over its CPU budget after the first cut
+------------------------------------------------
+
+After the first cut the chain still waited 16 ns after the supply ramp, 10 ns
+after the range switch and 0.8 ns after each frequency step, and the quiet
+bench, which drives nothing, ran at a 0.4 ps step. Sliding windows over the
+kept runs showed how much of that wait the figures need. At tt the high
+range reads within 0.025 dB of its 16 ns value from 8.5 ns on, ss_cold
+(the slowest start-up of the five corners) from 10.5 ns, and the output is
+within 0.01 dB of its later value 0.3 ns after a frequency step. The low
+range drifts by about 0.01 dB/ns for as long as it runs, so 8 ns after the
+switch reads at most 0.03 dB above 10 ns. These changes were kept:
+
+- windows 10 ns after the supply ramp (chain, band, strap, drive), 13 ns
+  after the reference (powerup, whose reference now comes at 2 to 3 ns),
+  8 ns after a range switch, and in the band 0.5 ns after a frequency step
+  (the chain keeps 0.8 ns, below);
+- a 0.6 ps maximum step in quiet, which reads the same decays and lines to
+  1e-4 dB as 0.4 ps at tt and ff_cold, 34 % faster;
+- a 0.8 ps maximum step in drive, whose only figure is a cycle-averaged Vce;
+  it reads 2.9 mV higher at tt (1.3092 against 1.3064 V at 0.5 ps on the
+  same timeline);
+- reltol 1e-4 in strap, whose only row is strap_spur. At 5e-4 the largest
+  non-harmonic line at ff_cold swung between -50.8 and -59.5 dBm when the
+  window moved by 0.25 ns, a floor of numerical error around the carrier;
+  at 1e-4 it stays between -57.6 and -60.3 dBm. At 5e-4 the strap's high
+  range there also read 0.12 dB above 1e-4 (7.15 against 7.03 dBm). The
+  shorter timeline pays for the tighter tolerance.
+
+Three changes were tried and dropped. A 0.5 ns wait after the chain's
+frequency steps left the previous carrier's ring-down at -53.7 dBm three
+bins from the new carrier at xfsf_24_hot (``make crossings``), where 0.8 ns
+reads -56.4 dBm; the spur row would have judged a settling tail, so the
+chain keeps 0.8 ns, and only the band, which has no spur row, waits 0.5 ns.
+Starting the chain from an operating
+point with the supply already on reads 0.14 dB low at tt after the same
+driven time, because the start-up warms the devices before the drive's own
+heating settles, and the operating point does not. The KLU solver took 9.6 s
+against 9.4 s for Sparse over 5 ns of the chain (four alternating runs each,
+on a host whose times scatter by about 15 %), so it was not used.
+
+Each figure at tt against the settings before this cut, on the same circuit,
+and the chain's first three mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Before
+     - After
+     - Move
+   * - chain pout_high at 28.5, 30 and 32 GHz
+     - 4.278, 4.699, 4.373 dBm
+     - 4.249, 4.676, 4.362 dBm
+     - -0.029 dB at most
+   * - chain pout_low at 28.5, 30 and 32 GHz
+     - -2.101, -1.613, -2.050 dBm
+     - -2.101, -1.613, -2.049 dBm
+     - 0.001 dB at most
+   * - chain driver and doubler current, high
+     - 7.382 and 8.977 mA
+     - 7.402 and 8.938 mA
+     - -0.4 % at most
+   * - chain pdc_high
+     - 46.82 mW
+     - 46.79 mW
+     - -0.1 %
+   * - chain pout_high, samples 1 to 3
+     - 5.556, 4.237, 3.852 dBm
+     - 5.541, 4.210, 3.831 dBm
+     - -0.026 dB at most
+   * - chain rejection, sample 1 (the worst), high and low
+     - 51.71 and 51.83 dBc
+     - 51.70 and 51.83 dBc
+     - -0.02 dB at most
+   * - chain rejection, samples 2 and 3, high and low
+     - 69.49, 71.66, 66.96, 69.66 dBc
+     - 69.63, 71.65, 66.97, 69.64 dBc
+     - +0.14 dB at most
+   * - band pout, 57 to 64 GHz
+     - 4.258 to 4.724 dBm
+     - 4.230 to 4.712 dBm
+     - -0.029 dB at most
+   * - band ripple
+     - 0.466 dB
+     - 0.483 dB
+     - +0.017 dB
+   * - powerup pout_high, low_first, low_return
+     - 4.682, -1.718, -1.628 dBm
+     - 4.674, -1.724, -1.623 dBm
+     - 0.008 dB at most
+   * - strap pout_high and low
+     - 5.720 and -0.475 dBm
+     - 5.678 and -0.464 dBm
+     - -0.042 dB at most
+   * - quiet kick_decay, out_max, driver_cm_max
+     - 49.791 dB, -178.03 and -75.769 dBm
+     - 49.791 dB, -178.03 and -75.769 dBm
+     - none
+   * - drive_vce at 2.6 V
+     - 1.3063 V
+     - 1.3092 V
+     - +2.9 mV
+
+The spur lines at tt (chain -76.0 to -73.1 dBm, strap -68.3 to -71.3 dBm) and
+the rejection without mismatch (96 to 100 dBc) are at the simulator's floor and
+are not compared. At the binding corners the chain's pout_high moved from
+0.969 to 0.983 dBm at ss_cold and from 6.805 to 6.713 dBm at ff_cold, the
+band's lowest point at ss_hot from -0.67 to -0.665 dBm, and the chain's spur
+at ff_cold from -57.0 to -59.9 dBm.

@@ -53,8 +53,10 @@ Plan review
      - serious
      - A window 2 ns after a bias event reads up to 1 dB of self-heating
        drift.
-     - Windows open at least 15 ns after power-up and 10 ns after a range
-       switch, and two consecutive windows must agree within 0.1 dB. Damped
+     - Windows open 10 ns after the supply ramp (13 ns after the reference
+       in powerup) and 8 ns after a range switch, where sliding windows read
+       within 0.03 dB of the earlier 15 and 10 ns waits at tt (design notes),
+       and two consecutive windows must agree within 0.1 dB. Damped
        decoupling.
      - chain_drift, band_drift, powerup_drift
    * - R6

@@ -12,6 +12,7 @@ import drive
 import powerup
 import quiet
 import spectrum
+import strap
 import windows
 
 STEP = 0.5e-12
@@ -85,8 +86,10 @@ def test_data_path_needs_signoff_dir(monkeypatch):
 def chain_signal(t, levels, fundamentals):
     """Differential output whose 2 f0 line and fundamental step with the chain's frequency plan."""
     v = np.zeros_like(t)
-    edges = [(0.0, 18.2e-9, "high", 30e9), (18.2e-9, 21.3e-9, "high", 28.5e9), (21.3e-9, 24.2e-9, "high", 32e9),
-             (24.2e-9, 36.4e-9, "low", 30e9), (36.4e-9, 39.5e-9, "low", 28.5e9), (39.5e-9, 43e-9, "low", 32e9)]
+    times = deck_times("chain.sp")
+    ta, tb, tc, td, te = (times[name] for name in ("ta", "tb", "tc", "td", "te"))
+    edges = [(0.0, ta, "high", 30e9), (ta, tb, "high", 28.5e9), (tb, tc, "high", 32e9),
+             (tc, td, "low", 30e9), (td, te, "low", 28.5e9), (te, 1.0, "low", 32e9)]
     for start, stop, mode, f0 in edges:
         inside = (t >= start) & (t < stop)
         second = amplitude_for_dbm(levels[(mode, f0)])
@@ -97,15 +100,17 @@ def chain_signal(t, levels, fundamentals):
 
 @pytest.mark.parametrize("worst_frequency", [28.5e9, 32e9])
 def test_chain_figures(tmp_path, worst_frequency):
-    t = np.arange(0, 42.4e-9, STEP)
+    times = deck_times("chain.sp")
+    t = np.arange(0, times["tend"], STEP)
     levels = {(mode, f0): (2.0 if mode == "high" else -5.0) + (f0 - 30e9) / 1e10 for mode in ("high", "low") for f0 in (28.5e9, 30e9, 32e9)}
     rejections = {key: 50.0 for key in levels}
     rejections[("high", worst_frequency)] = 31.0
     rejections[("low", 30e9)] = 27.0
     vd = chain_signal(t, levels, rejections)
-    pdc = np.where(t < 24.2e-9, 0.042, 0.028)
-    idrv = np.where(t < 24.2e-9, 7.7e-3, 5.9e-3)
-    idbl = np.where(t < 24.2e-9, 8.3e-3, 4.5e-3)
+    high = t < times["tc"]
+    pdc = np.where(high, 0.042, 0.028)
+    idrv = np.where(high, 7.7e-3, 5.9e-3)
+    idbl = np.where(high, 8.3e-3, 4.5e-3)
     path = tmp_path / "chain.txt"
     write_wrdata(path, t, [vd, pdc, idrv, idbl])
     figures = chain.analyse(path)
@@ -122,7 +127,7 @@ def test_chain_figures(tmp_path, worst_frequency):
 
 
 def test_chain_finds_a_spur(tmp_path):
-    t = np.arange(0, 42.4e-9, STEP)
+    t = np.arange(0, deck_times("chain.sp")["tend"], STEP)
     levels = {(mode, f0): 0.0 for mode in ("high", "low") for f0 in (28.5e9, 30e9, 32e9)}
     vd = chain_signal(t, levels, {key: 60.0 for key in levels}) + 0.01 * np.sin(2 * np.pi * 83.3e9 * t)
     path = tmp_path / "chain.txt"
@@ -143,12 +148,13 @@ def test_chain_short_file_fails(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_band_ripple_in_both_orders(tmp_path, order):
-    t = np.arange(0, 32.3e-9, STEP)
+    times = deck_times("band.sp")
+    t = np.arange(0, times["tend"], STEP)
     steps = sorted(band.PLAN)
     levels = {f0: 0.0 for f0 in steps}
     levels[steps[0]] = 1.5 * order
     levels[steps[-1]] = -1.5 * order
-    bounds = [0.0] + [18.3e-9 + 2.0e-9 * k for k in range(7)] + [33e-9]
+    bounds = [0.0] + [times[f"s{step}"] for step in range(1, 8)] + [1.0]
     vd = np.zeros_like(t)
     for index, f0 in enumerate(steps):
         inside = (t >= bounds[index]) & (t < bounds[index + 1])
@@ -163,8 +169,8 @@ def test_band_ripple_in_both_orders(tmp_path, order):
 # powerup
 
 def test_powerup_levels(tmp_path):
-    t = np.arange(0, 47.2e-9, STEP)
-    level = np.where((t > 22.5e-9) & (t < 35e-9), 3.0, -2.0)
+    t = np.arange(0, 38.6e-9, STEP)
+    level = np.where((t > 18.2e-9) & (t < 28.4e-9), 3.0, -2.0)
     vd = amplitude_for_dbm(1.0) * 10 ** ((level - 1.0) / 20) * np.cos(4 * np.pi * 30e9 * t)
     path = tmp_path / "powerup.txt"
     write_wrdata(path, t, [vd])
@@ -178,8 +184,8 @@ def test_powerup_levels(tmp_path):
 
 @pytest.mark.parametrize("hot_group, hot_range", [(0, "high"), (12, "low"), (7, "high")])
 def test_drive_worst_vce_in_either_range(tmp_path, hot_group, hot_range):
-    t = np.arange(0, 29.8e-9, STEP)
-    high = t < 15.5e-9
+    t = np.arange(0, 23.4e-9, STEP)
+    high = t < 13.2e-9
     groups = [np.full_like(t, 1.0) for _ in windows.VCE_GROUPS]
     ripple = 0.3 * np.sin(2 * np.pi * 30e9 * t)
     inside = high if hot_range == "high" else ~high
@@ -344,6 +350,27 @@ def test_band_windows_fit_the_deck_plan():
         periods = 2 if index == 0 else 1
         start = band.PLAN[f0]
         assert edges[index] < start and start + periods * windows.PERIODS / f0 <= edges[index + 1], f0
+
+
+def deck_events(deck):
+    """Stop time of the deck's transient and the nanosecond times of its range pin's steps, in seconds."""
+    text = (Path(windows.__file__).parent / deck).read_text()
+    stop = float(re.search(r"^tran \S+ ([0-9.]+)n", text, re.M).group(1)) * 1e-9
+    pwl = re.search(r"^vrange .*pwl\((.*)\)", text, re.M).group(1)
+    return stop, [float(value) * 1e-9 for value in re.findall(r"([0-9.]+)n\b", pwl)]
+
+
+@pytest.mark.parametrize("deck, plan, periods", [("strap.sp", strap.PLAN, 2 * windows.PERIODS),
+                                                 ("powerup.sp", powerup.PLAN, 2 * windows.PERIODS),
+                                                 ("drive.sp", drive.PLAN, 2 * windows.PERIODS)])
+def test_range_windows_fit_the_deck(deck, plan, periods):
+    stop, events = deck_events(deck)
+    assert events, deck
+    for phase, start in plan.items():
+        end = start + periods / 30e9
+        assert end <= stop, (deck, phase)
+        assert not any(start < event < end for event in events), (deck, phase)
+        assert all(abs(start - event) >= 7.9e-9 for event in events if event < start), (deck, phase)
 
 
 def test_fits_refuses_a_window_past_its_step():

@@ -379,8 +379,7 @@ up to -0.23 dB. Earlier kicks in the quiet bench moved its slowest decay from
 With these changes and at most four signoff jobs at a time (eight ngspice
 runs on eight cores cost about 15 % more CPU each), the whole ``.ci/run``
 took 139.2 CPU-minutes (149.6 with eight jobs), above the 110 CPU-minute
-aim. The aim stays open (ci_cpu in
-signoff/pending). The chain's 25 runs take about half, and each is bound by
+aim, which the next entry answers. The chain's 25 runs take about half, and each is bound by
 the 0.5 ps step and by the thermal settling (15 ns after power-up and 10 ns
 after the range switch).
 
@@ -495,3 +494,9 @@ are not compared. At the binding corners the chain's pout_high moved from
 0.969 to 0.983 dBm at ss_cold and from 6.805 to 6.713 dBm at ff_cold, the
 band's lowest point at ss_hot from -0.67 to -0.665 dBm, and the chain's spur
 at ff_cold from -57.0 to -59.9 dBm.
+
+A fresh clone of commit f4589e3 ran ``.ci/run`` in 65.8 CPU-minutes with at
+most four signoff jobs, under the 110 CPU-minute aim. The earlier deck's
+chain took 104 s at tt alone on that machine against 144 s on the machine of
+the 139.2 CPU-minute run, so about half of the drop is the machine and half
+the benches (README).

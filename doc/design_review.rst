@@ -303,12 +303,13 @@ name another command.
      - serious
      - A clean clone took 228 CPU-minutes, about 114 minutes on two cores,
        before extraction.
-     - reltol 5e-4 on the driven benches, windows 0.8 ns after a frequency
-       step and 10 ns after a range switch, a short drive bench in place of
-       the powerup runs at 2.6 V, and the two crossings in a configuration
-       of their own. The comparison against the earlier settings is in the
-       design notes. The aim of 110 CPU-minutes is not met: 139.2 with at
-       most four signoff jobs (ci_cpu, listed).
+     - reltol 5e-4 on the driven benches, a short drive bench in place of
+       the powerup runs at 2.6 V, the two crossings in a configuration of
+       their own, then windows 10 ns after the supply ramp and 8 ns after a
+       range switch, a 0.6 ps step in quiet, a 0.8 ps step in drive and
+       reltol 1e-4 in strap. Both comparisons against the earlier settings
+       are in the design notes (largest move at tt 0.042 dB). A fresh clone
+       of f4589e3 took 65.8 CPU-minutes with at most four signoff jobs.
      - ``time .ci/run`` (README)
    * - D8
      - serious

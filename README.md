@@ -30,9 +30,7 @@ core. The design is described in [doc/architecture.rst](doc/architecture.rst).
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run` in a `.ci/run` of commit 06041bc in a fresh clone (a run of
-6c0e2c6, which differs only in signoff's job count and the pending list,
-gave the same figures). Worst is
+`signoff run` in a `.ci/run` of commit f4589e3 in a fresh clone. Worst is
 the worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
 or of the mismatch samples. The rejection rows are the worst of 20 fixed-seed
 mismatch samples at tt and of 28.5, 30 and 32 GHz in. Rows named after the
@@ -42,33 +40,33 @@ extraction can give.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| pout_high | at least -4 dBm | 4.70 | 0.97 | ss_cold | met |
-| pout_low | at least -12 dBm | -1.61 | -5.52 | ss_cold | met |
+| pout_high | at least -4 dBm | 4.68 | 0.98 | ss_cold | met |
+| pout_low | at least -12 dBm | -1.61 | -5.51 | ss_cold | met |
 | rejection_high | at least 25 dBc | | 47.3 | tt, sample 15 | met |
 | rejection_low | at least 25 dBc | | 47.8 | tt, sample 15 | met |
 | rejection_high_stretch | at least 35 dBc | | 47.3 | tt, sample 15 | met (stretch) |
 | rejection_low_stretch | at least 35 dBc | | 47.8 | tt, sample 15 | met (stretch) |
-| flatness | at most 3 dB | 0.47 | 2.26 | ss_hot | met |
-| band_pout_min | at least -4 dBm | 4.26 | -0.67 | ss_hot | met |
+| flatness | at most 3 dB | 0.48 | 2.27 | ss_hot | met |
+| band_pout_min | at least -4 dBm | 4.23 | -0.67 | ss_hot | met |
 | pdc_high | at most 50 mW | 46.8 | 46.8 | tt | met |
 | rollett_k | at least 1 | 3.39 | 2.89 | ff_cold | met |
 | edwards_mu | at least 1 | 1.37 | 1.34 | ss_cold | met |
 | model_error | at most 1 dB | | | | open, no model yet |
 | vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.36 | ff_hot | met |
-| function_tt | at least -4 dBm | 4.68 | 4.68 | tt | met |
-| function | at least -4 dBm | 4.68 | 0.93 | ss_cold | met |
+| function_tt | at least -4 dBm | 4.67 | 4.67 | tt | met |
+| function | at least -4 dBm | 4.67 | 0.93 | ss_cold | met |
 | quiet | at most -60 dBm | -178 | -173 | ss_cold | met |
-| drive_vce (2.6 V) | at most 1.5 V | 1.31 | 1.37 | ss_cold | met |
+| drive_vce (2.6 V) | at most 1.5 V | 1.31 | 1.38 | ss_cold | met |
 | noref_vce (2.6 V) | at most 1.5 V | 1.34 | 1.41 | ss_hot | met |
 | range_open | at most 2 % | 0.14 | 0.16 | ff_cold | met |
-| driver_current_high | at most 10 mA | 7.38 | 8.79 | ff_hot | met |
-| driver_current_low | at most 8 mA | 5.34 | 6.42 | ff_hot | met |
-| doubler_current_high | at most 6.5 mA | 8.98 | 8.98 | tt | open |
+| driver_current_high | at most 10 mA | 7.40 | 8.80 | ff_hot | met |
+| driver_current_low | at most 8 mA | 5.35 | 6.43 | ff_hot | met |
+| doubler_current_high | at most 6.5 mA | 8.94 | 8.94 | tt | open |
 | doubler_current_low | at most 4 mA | 4.48 | 4.48 | tt | open |
-| spur | at most -50 dBm | -76.0 | -57.0 | ff_cold | met |
+| spur | at most -50 dBm | -73.1 | -56.2 | ff_hot | met |
 | kick_decay | at least 20 dB | 49.8 | 48.4 | ss_hot | met |
-| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.009 | 0.021 | ff_hot | met |
-| strap_spur | at most -50 dBm | -68.3 | -55.9 | ff_cold | met |
+| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.009 | 0.025 | ff_cold | met |
+| strap_spur | at most -50 dBm | -71.3 | -58.8 | ff_cold | met |
 | strap_rollett_k | at least 1 | 3.39 | 2.88 | ff_cold | met |
 | strap_edwards_mu | at least 1 | 1.36 | 1.34 | ss_cold | met |
 
@@ -77,11 +75,11 @@ failed, in the same run:
 
 | Row | Limit | xfss_24_hot | xsff_24_hot | Status |
 |---|---|---|---|---|
-| crossed_pout_high | at least -4 dBm | 7.77 | 0.77 | met |
-| crossed_pout_low | at least -12 dBm | 2.14 | -5.70 | met |
-| crossed_driver_current_high | at most 10 mA | 7.87 | 7.99 | met |
+| crossed_pout_high | at least -4 dBm | 7.77 | 0.79 | met |
+| crossed_pout_low | at least -12 dBm | 2.13 | -5.69 | met |
+| crossed_driver_current_high | at most 10 mA | 7.90 | 8.01 | met |
 | crossed_driver_current_low | at most 8 mA | 5.73 | 5.97 | met |
-| crossed_spur | at most -50 dBm | -62.6 | -83.0 | met |
+| crossed_spur | at most -50 dBm | -63.9 | -78.1 | met |
 | crossed_drift | at most 0.1 dB | 0.007 | 0.012 | met |
 | crossed_rollett_k, crossed_edwards_mu | at least 1 | 2.61, 1.27 | 4.65, 1.45 | met |
 | crossed_strap_rollett_k, crossed_strap_edwards_mu | at least 1 | 2.60, 1.27 | 4.64, 1.45 | met |
@@ -146,14 +144,16 @@ the table in build/crossings/spec/table.md:
 
 ## Run time
 
-A whole `.ci/run` of commit 06041bc in a fresh clone with an empty HOME, on
-an 8-core machine with at most four signoff jobs, took 37 min 29 s of wall
-time and 139.2 CPU-minutes (138.0 user and 1.3 sys, measured with `time`;
-pytest 15 s, signoff/crossed.toml 131 s and the spec check of
-signoff/lodoubler.toml 2097 s of wall time). With eight jobs the same work
-took 22 min 26 s and 149.6 CPU-minutes. The aim is 110 CPU-minutes, so that
-the extracted core still fits under 150. It is not met (ci_cpu in
-signoff/pending): the chain's 25 runs (five corners and 20 mismatch samples)
-take about half, each bound by the 0.5 ps step that the spur search needs
-and by 25 ns of thermal settling. On a 2-core machine the same CPU time
-would take about 70 minutes, an estimate that was not run.
+A whole `.ci/run` of commit f4589e3 in a fresh clone with an empty HOME, on
+an 8-core machine with at most four signoff jobs, took 18 min 25 s of wall
+time and 65.8 CPU-minutes (65.1 user and 0.7 sys, measured with `time`;
+pytest 13 s, the spec check of signoff/lodoubler.toml 1008 s of wall time).
+The aim is 110 CPU-minutes on the schematic, so that the extracted core
+still fits under 150. The figure depends on the machine: on this one the
+chain at tt alone took 76 s of CPU (104 s with the benches of the earlier
+commit 1596c79), where the machine of the earlier 139.2 CPU-minute run took
+144 s with the earlier benches. Scaled by the ratio of those two times, the
+same run would take about 91 CPU-minutes on the earlier machine, an estimate
+that was not run. The chain's 25 runs (five corners and 20 mismatch samples) take about
+half of the time, each bound by the 0.5 ps step that the spur search needs.
+On a 2-core machine the run would take about 35 minutes, also an estimate.

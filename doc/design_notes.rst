@@ -500,3 +500,45 @@ most four signoff jobs, under the 110 CPU-minute aim. The earlier deck's
 chain took 104 s at tt alone on that machine against 144 s on the machine of
 the 139.2 CPU-minute run, so about half of the drop is the machine and half
 the benches (README).
+
+Doubler current over its budget
+-------------------------------
+
+Under drive the doubler draws 8.94 mA in the high range and 4.48 mA in the
+low range at tt, against budgets of 6.5 and 4 mA. Its DC current follows the
+second harmonic that it delivers, so each attempt below traded output power
+for current. Each was run with the chain at tt and the band at ss_hot
+(``signoff sim``, schematic), the first also at ss_cold and at the crossing
+xsfs_24_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Doubler current at tt, high and low
+     - pout_high at tt
+     - Lowest band point
+   * - Interstage shunt 119 ohm in place of 140 ohm (less drive)
+     - 6.56 and 3.13 mA
+     - 1.90 dBm
+     - -2.99 dBm at ss_hot, -4.19 dBm at xsfs_24_hot
+   * - vb_fd mirror 53 uA in place of 158 uA (lower pair bias)
+     - 0.13 mA, the pair starves
+     - -48.7 dBm
+     - -31.1 dBm at ss_hot
+   * - Twice the vb_fd diode area, 32 units (18 mV lower bias)
+     - 7.21 mA (high)
+     - 2.87 dBm
+     - -2.75 dBm at ss_hot
+
+Less drive reaches the budget at about 2.8 dB less output at every corner,
+which puts the band's lowest point at xsfs_24_hot 0.19 dB under the carrier
+limit (and pout_high at ss_cold at -2.06 dBm). A weaker vb_fd feed lets the
+pair's rectified base current pull its bias down until the pair turns off.
+A lower bias from more diode area saves about the same current per dB of
+output as less drive. The budget and the carrier level at the crossings
+cannot both be held at this drive, so the circuit keeps its output and the
+two current rows stay listed with their figures. A larger load impedance at
+the doubler (a different output balun ratio) was not tried, because it
+raises the tank's Q at the band edges, where the flatness row already reads
+2.27 dB at ss_hot.

@@ -18,29 +18,30 @@ vsp sp 0 0
 vsn sn 0 0
 
 xfix vsrc rsrc sp sn iref vcc in_p in_n range out_p out_n fixture
-xdut in_p in_n out_p out_n vcc 0 iref range lodoubler
+xcore vcc 0 iref range da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out core
+xnet in_p in_n out_p out_n vcc 0 da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out networks
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(iref) v(xdut.da_out_n) v(xdut.da_out_p) v(xdut.fd_out) v(xdut.vb_da) v(xdut.vb_fd) v(xdut.xcore.xbias.et) v(xdut.xcore.xbias.evb) v(xdut.xcore.xbias.ew) v(xdut.xcore.xbias.pc) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.rt) v(xdut.xcore.xdbl.cn) v(xdut.xcore.xdrv.ce_n) v(xdut.xcore.xdrv.ce_p) v(xdut.xcore.xdrv.etf) v(xdut.xcore.xdrv.ets) v(xdut.xcore.xdrv.tail) i(vsup) l.xdut.xnet.xt2.lpa#branch l.xdut.xnet.xt2.lpb#branch l.xdut.xnet.xt3.lpa#branch
+save v(iref) v(da_out_n) v(da_out_p) v(fd_out) v(vb_da) v(vb_fd) v(xcore.xbias.et) v(xcore.xbias.evb) v(xcore.xbias.ew) v(xcore.xbias.pc) v(xcore.xbias.pg) v(xcore.xbias.rt) v(xcore.xdbl.cn) v(xcore.xdrv.ce_n) v(xcore.xdrv.ce_p) v(xcore.xdrv.etf) v(xcore.xdrv.ets) v(xcore.xdrv.tail) i(vsup) l.xnet.xt2.lpa#branch l.xnet.xt2.lpb#branch l.xnet.xt3.lpa#branch
 tran 2p 85n 0 10p
-let vce1 = v(xdut.xcore.xdrv.ce_p)-v(xdut.xcore.xdrv.tail)
-let vce2 = v(xdut.xcore.xdrv.ce_n)-v(xdut.xcore.xdrv.tail)
-let vce3 = v(xdut.da_out_p)-v(xdut.xcore.xdrv.ce_p)
-let vce4 = v(xdut.da_out_n)-v(xdut.xcore.xdrv.ce_n)
-let vce5 = v(xdut.xcore.xdrv.tail)-v(xdut.xcore.xdrv.etf)
-let vce6 = v(xdut.xcore.xdrv.tail)-v(xdut.xcore.xdrv.ets)
-let vce7 = v(xdut.xcore.xdbl.cn)
-let vce8 = v(xdut.fd_out)-v(xdut.xcore.xdbl.cn)
+let vce1 = v(xcore.xdrv.ce_p)-v(xcore.xdrv.tail)
+let vce2 = v(xcore.xdrv.ce_n)-v(xcore.xdrv.tail)
+let vce3 = v(da_out_p)-v(xcore.xdrv.ce_p)
+let vce4 = v(da_out_n)-v(xcore.xdrv.ce_n)
+let vce5 = v(xcore.xdrv.tail)-v(xcore.xdrv.etf)
+let vce6 = v(xcore.xdrv.tail)-v(xcore.xdrv.ets)
+let vce7 = v(xcore.xdbl.cn)
+let vce8 = v(fd_out)-v(xcore.xdbl.cn)
 let vce9 = v(iref)
-let vce10 = v(xdut.xcore.xbias.pc)-v(xdut.xcore.xbias.ew)
-let vce11 = v(xdut.xcore.xbias.pg)-v(xdut.xcore.xbias.pc)
-let vce12 = v(xdut.xcore.xbias.rt)-v(xdut.xcore.xbias.et)
-let vce13 = v(xdut.vb_da)-v(xdut.xcore.xbias.evb)
-let vce14 = v(xdut.vb_fd)
-let idrv = l.xdut.xnet.xt2.lpb#branch - l.xdut.xnet.xt2.lpa#branch
-let idbl = -l.xdut.xnet.xt3.lpa#branch
+let vce10 = v(xcore.xbias.pc)-v(xcore.xbias.ew)
+let vce11 = v(xcore.xbias.pg)-v(xcore.xbias.pc)
+let vce12 = v(xcore.xbias.rt)-v(xcore.xbias.et)
+let vce13 = v(vb_da)-v(xcore.xbias.evb)
+let vce14 = v(vb_fd)
+let idrv = l.xnet.xt2.lpb#branch - l.xnet.xt2.lpa#branch
+let idbl = -l.xnet.xt3.lpa#branch
 let isup = -i(vsup)
 wrdata dcop.txt vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8 vce9 vce10 vce11 vce12 vce13 vce14 idrv idbl isup
 .endc

@@ -12,9 +12,10 @@ PERIODS = 32
 # self-heating drift of the carrier over a window leaks into them at about -55 dBc
 SKIRT_BINS = 2
 
-# HBT groups by collector and emitter net, below the DUT (schematic names)
-CORE = "xdut.xcore."
-TOP = "xdut."
+# HBT groups by collector and emitter net, with core and networks at the deck's top level
+# (signoff maps these names onto the extracted core only where a deck instantiates core)
+CORE = "xcore."
+TOP = ""
 VCE_GROUPS = {
     "drv_pair_p": (CORE + "xdrv.ce_p", CORE + "xdrv.tail"),
     "drv_pair_n": (CORE + "xdrv.ce_n", CORE + "xdrv.tail"),

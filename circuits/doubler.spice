@@ -29,10 +29,4 @@ xqc out cb cn gnd npn13G2 Nx=9
 * 1.5 V of Vce when the mirror that feeds vb_fd is off (iref absent)
 xrfl cn gnd gnd rhigh w=0.5u l=12u
 
-* wire loads
-xwcn cn gnd cparasitic c=10f
-xwip in_p gnd cparasitic c=5f
-xwin in_n gnd cparasitic c=5f
-xwo out gnd cparasitic c=6f
-xwcb cb gnd cparasitic c=3f
 .ends doubler

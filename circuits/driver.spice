@@ -40,11 +40,4 @@ xqts tail nt ets gnd npn13G2 Nx=5
 xrts ets sw gnd rppd w=6u l=1.33u
 xmsw sw rng gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=30p ad=30p ps=106u pd=106u
 
-* wire loads
-xwcp ce_p gnd cparasitic c=4f
-xwcn ce_n gnd cparasitic c=4f
-xwop out_p gnd cparasitic c=8f
-xwon out_n gnd cparasitic c=8f
-xwt tail gnd cparasitic c=6f
-xwcb cb gnd cparasitic c=4f
 .ends driver

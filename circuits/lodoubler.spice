@@ -16,7 +16,7 @@ xnet in_p in_n out_p out_n vcc gnd da_in_p da_in_n vb_da da_out_p da_out_n fd_in
 
 * coil networks around the core
 .subckt networks in_p in_n out_p out_n vcc gnd da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out
-+ l1p=443p l1s=234p c1p=64 l2p=500p l2s=500p c2p=6.1 c2s=25 lo=373p ls3=230p cs3=44 ltr=380p ctr=74
++ l1p=443p l1s=234p c1p=64 l2p=500p l2s=380p c2p=2 c2s=4 lo=330p ls3=230p cs3=38 ltr=380p ctr=74
 
 * supply decoupling, damped against the package inductance
 xcdec vcc dec cap_cmim w=110u l=110u

@@ -124,19 +124,69 @@ Bias cell
 
 Coil networks
   T1 is 443 pH primary to 234 pH secondary with 64 fF across the primary,
-  giving about 0.2 V peak a side at the driver bases. T2 is 500 pH to 500 pH
-  with 6 fF across the primary, and 25 fF and 140 ohm across the secondary.
+  giving about 0.2 V peak a side at the driver bases. T2 is 500 pH to 380 pH
+  with 2 fF across the primary, and 4 fF and 140 ohm across the secondary,
+  which with the extracted wiring at fd_in (33 fF a side) tunes the
+  secondary.
   The shunt is 80 ohm of rsil and 60 ohm of rppd in series, split about the
   axis, so that the drive rises with temperature a little faster than Vt
   without raising the interstage Q at 85 C. The shunt sets the interstage Q
   near 2, so that the drive stays flat over the band and the capacitance
-  corners. The output network is a T3 primary of 373 pH from fd_out to
-  decoupled vcc, a 230 pH centre-tapped secondary with 44 fF across it into
+  corners. The output network is a T3 primary of 330 pH from fd_out to
+  decoupled vcc, a 230 pH centre-tapped secondary with 38 fF across it into
   the load, and a 380 pH plus 74 fF series
   trap at 30 GHz from fd_out to ground. The output and interstage networks were
-  tuned together, so that the output network's tilt over the band offsets the
-  doubler's steep response to drive. Capacitors are kit MIM and resistors
+  tuned together on the extracted core, so that the output network's tilt over
+  the band offsets the doubler's steep response to drive. Capacitors are kit MIM and resistors
   kit rsil and rppd. The supply has 11 pF of damped MIM decoupling.
+
+Layout
+------
+
+The core is one cell, drawn by layout/core.tcl in Magic from three block
+cells (layout/driver.tcl, bias.tcl and doubler.tcl) and five core-level
+devices. It is 104 by 200 um, mirror-symmetric about the vertical
+differential axis, with the driver at the input edge (bottom), the bias cell
+above it and the doubler at the output edge (top). HBTs are the kit's
+npn13G2 cell (Nx = 1) read from its GDS, one cell per unit, with contacted
+substrate ties on their rings. Resistors, MIM capacitors and MOS devices come
+from Magic's generators.
+
+=================  ===========================================================
+Part               Placement
+=================  ===========================================================
+driver pair        8 units in one row, n p p n | p n n p, cascodes above their
+                   pair units; p and n wiring are mirror images, crossing the
+                   axis as two half-crossings with metal 1 and metal 2 swapped
+driver tail        15 units in three rows on the axis under the pair, the
+                   switch and the tail resistors below them
+doubler pair       16 units in one row, n n p p p p n n | p p n n n n p p,
+                   emitters straight onto a metal 1 to metal 5 ground strip
+                   under the row; mirror-image base trees crossing the axis
+                   once, one side in metal 3 and the other in metal 4
+doubler cascode    9 units in one row above the pair, upside down so that
+                   the common node cn rises straight from the pair's
+                   collectors in metal 2; cn and fd_out are sized for
+                   13.2 mA at 1 mA/um in metal 1 and 2 mA/um above, with
+                   at most 2 ohm of metal from any unit
+bias cell          reference, Widlar cell and tail reference on the axis,
+                   PMOS mirror as one interdigitated row
+driver bypass      cbda on the axis over the tail rows, its feed resistor
+                   xrfda beside the cascode base pin
+doubler bypass     xrffd, cbfd and xrdfd above the doubler beside the cascode
+                   base pin
+=================  ===========================================================
+
+Blocks use metal 1 to metal 3 (the doubler's ground strip metal 1 to 5); the
+core joins them on metal 3 and metal 4 and runs ground on metal 5 rails at
+both edges. Ports sit at the edge where their coil network sits: da_in_p,
+da_in_n and vb_da at the bottom (T1), da_out_p and da_out_n at the left and
+right beside the driver and fd_in_p and fd_in_n beside the doubler (T2), fd_out
+at the top (output network), and vcc, gnd, iref, range and vb_fd at the left.
+``make layout`` writes build/layout/core.gds, adds the EXTBlock and nSD layers
+that Magic leaves out for rppd and rhigh, extracts the core (capacitance only)
+and merges the MOS fingers of the extraction into one device each, which every
+bench then simulates.
 
 Budgets
 -------

@@ -542,3 +542,93 @@ two current rows stay listed with their figures. A larger load impedance at
 the doubler (a different output balun ratio) was not tried, because it
 raises the tank's Q at the band edges, where the flatness row already reads
 2.27 dB at ss_hot.
+
+Fundamental at 38 dBc on the first extraction
+---------------------------------------------
+
+The first drawn core passed DRC and LVS, but the chain on its extraction read
+38.3 dBc of fundamental rejection at tt without any mismatch, against more
+than 90 dBc on the schematic. Both pairs had been interleaved as p n p n | n p
+n p, which is common-centroid but leaves each side's set of units symmetric
+about the axis by itself, so the p and n wiring had different shapes. The
+doubler's base trees read 55.5 and 47.0 fF, and the driver's emitter-side
+collector nets 11.7 and 15.9 fF. A bypass MIM over one half of the driver
+added 1.5 fF to one input. Both pairs were redrawn with an order that is
+common-centroid and mirror-swapped (n p p n | p n n p in the driver, n n p p
+p p n n | p p n n n n p p in the doubler), the p wiring drawn as the mirror of
+the n wiring with a symmetric crossing at the axis, and the bypass moved onto
+the axis. Every p and n net of the extraction then agrees within 0.25 fF, and
+the nominal rejection on the extraction rose to 68.4 and 64.4 dBc (high and
+low range, tt).
+
+Drive cost of the extracted MOS fingers
+---------------------------------------
+
+Magic extracts each finger of the range switch and of the PMOS mirror as a
+device of its own, 35 MOS devices in place of 4, and the chain on the
+extraction took 143 s of CPU at tt against 76 s on the schematic, a quarter of
+it in the PSP model. layout/merge_fingers.py joins parallel fingers (same gate,
+bulk, model and length, drain and source in either order) into one device
+with summed width and junction areas, which cut a 6 ns run from 25.6 to 18.5 s
+and left dcop's figures within 0.1 mV. The benches simulate this netlist; LVS
+and the core's own row use Magic's.
+
+Output falling across the band on the extraction
+------------------------------------------------
+
+With the p and n wiring balanced, the band on the extraction still fell from
+3.4 dBm at 57 GHz to -2.9 dBm at 64 GHz at tt. The pair's drive at fd_in was
+flat within 0.4 dB, but the 60 GHz voltage at the common node cn fell 5 dB
+with it. cn carried 57 fF of wiring (a metal 1 plate under the base rows),
+against the cascode's emitter impedance of a few tens of ohms, so it diverted
+the output current, more at the top of the band. Scaling that capacitance to
+30 % in the netlist gave back 1 to 3 dB. cn was redrawn in two steps. Narrow
+straps brought it to 20 fF, but carried about 20 mA/um and up to 22 ohm from
+the farthest pair unit, so the final version turns the cascode row upside
+down, lifts each pair collector straight into a metal 2 band between the
+cascode emitter pads and sizes every segment of cn and fd_out for 13.2 mA
+(ff_hot) at 1 mA/um in metal 1 and 2 mA/um above, with at most 1.7 ohm of
+metal from any unit. cn then reads 32 fF and fd_out 25 fF. The 1.5 um fd_out
+column above the doubler was widened to 6.8 um for the same current.
+
+The networks were then retuned on the extraction with band runs at tt and
+ss_hot. The T2 tuning capacitors came down by the extracted wiring at its
+ports (2 and 4 fF in place of 6.1 and 25 fF), T2's secondary from 500 to
+380 pH, and the T3 primary from 373 to 330 pH with 38 fF in place of 44 fF
+across its secondary. A few of the runs on the way (band ripple at tt and
+ss_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Networks, on the final doubler
+     - Ripple at tt
+     - Ripple at ss_hot
+   * - as on the schematic
+     - 1.65 dB
+     - 3.07 dB
+   * - T2 secondary 400 pH, T3 primary 350 pH
+     - 1.03 dB
+     - 2.34 dB
+   * - T2 secondary 420 pH, T3 primary 310 pH
+     - 1.38 dB
+     - 2.78 dB
+   * - T2 secondary 380 pH, T3 primary 330 pH (kept)
+     - 0.49 dB
+     - 1.49 dB
+
+Shared emitter return of the doubler
+------------------------------------
+
+The pair's second-harmonic current returns through the emitter ground strip
+under the row, which a capacitance-only extraction treats as one ideal node.
+The strip is 95 um long, metal 1 and 2 over 3.0 um and metal 3 to 5 over
+5.25 um, tied to the core's ground at both ends. From its squares (0.110 ohm
+per square in metal 1, 0.088 above) the metals in parallel give 0.198 ohm
+from the middle to one end, and a current fed evenly along the row sees a
+third of that through each half, 0.033 ohm with the halves in parallel. At
+1 pH/um the same reasoning gives about 8 pH. With the sixteen emitters moved
+onto 0.033 ohm and 8 pH to ground in the extracted netlist (a one-off run of
+the band bench at ss_hot, not a bench of CI), the band's lowest point fell
+from 0.59 to -1.51 dBm and its ripple rose from 1.62 to 2.32 dB, so the
+carrier stays above the -4 dBm limit with 2.5 dB to spare.

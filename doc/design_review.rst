@@ -420,3 +420,72 @@ by hand from the card.
        the tail follow iref nearly linearly, which costs the DC power margin
        with an ideal reference (48.8 mW today).
      - tail_mismatch (listed)
+
+Review of the drawn core
+------------------------
+
+A second read of the plan against signoff's behaviour, before drawing, and the
+first extraction gave these findings. Runs named below are benches of
+``signoff run`` on the extracted core unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D6
+     - serious
+     - The strap benches built their core from the schematic blocks, so
+       once the layout key was set they would have run on the bare schematic.
+     - strap and stability_strap are command benches with core in their
+       cell key. benches/straps.py puts the strap inductance into the
+       extracted netlist between each cascode base row and its feed
+       (xrfda, and xrffd with cbfd), 25 pH each for about 21 and 22 um of
+       drawn strap. On the extraction at ff_cold, strap_rollett_k reads
+       1.6589 with 25 pH and 1.6607 with the straps shorted.
+     - strap_spur, strap_rollett_k, strap_edwards_mu; pytest test_straps
+   * - D7
+     - serious
+     - The doubler's second-harmonic current returns through a shared
+       emitter ground that the extraction does not see.
+     - The pair's emitters drop straight onto a metal 1 to metal 5 strip
+       under the row (95 um long, 3 to 5.25 um wide). From its squares the
+       return from the row's middle to its two ends is about 0.033 ohm, and
+       at 1 pH/um about 8 pH. With that return in the extracted netlist the
+       band's lowest point at ss_hot reads -1.51 dBm (0.59 without).
+     - band at ss_hot with that return added, a one-off run (design notes)
+   * - D9
+     - serious
+     - A regrouped matched side would pass silently.
+     - pytest test_extracted counts eight separate Nx = 1 units on each
+       doubler side and four on each driver side in the extraction that
+       ``make layout`` writes.
+     - pytest test_matched_units_stay_separate_in_the_extraction
+   * - D10
+     - minor
+     - dcop and drive probed nets inside core through the top level, which
+       signoff maps to the extraction only where a deck instantiates core.
+     - Both decks instantiate core and the networks at their top level, and
+       every probed net inside the blocks carries a label in the layout.
+       dcop at tt reads the same Vce on the extraction as on the schematic
+       (1.29666 against 1.29668 V).
+     - dcop, drive
+   * - L1
+     - serious
+     - Found on the first extraction: 38 dBc of fundamental rejection at tt
+       without mismatch, because each pair's p and n wiring differed.
+     - Both pairs use a common-centroid, mirror-swapped order with mirrored
+       wiring (design notes).
+     - chain rejection rows
+   * - L2
+     - serious
+     - Found on the first extraction: 57 fF of wiring on the doubler's common
+       node diverted the output current, by 6.5 dB more at 64 GHz than at
+       57 GHz.
+     - cn redrawn as straps sized for the current (design notes), T2 and the
+       output network retuned to the extraction.
+     - band (flatness, band_pout_min), chain

@@ -27,6 +27,19 @@ The drawn core holds the driver, the doubler and the bias cell. The coil
 networks are lumped models with a Q of 12 and a coupling of 0.7, outside the
 core. The design is described in [doc/architecture.rst](doc/architecture.rst).
 
+## Layout
+
+The core is drawn by layout/core.tcl in Magic (about 104 by 200 um), with the
+driver at the input edge (bottom), the bias cell in the middle and the doubler
+at the output edge (top), mirror-symmetric about the vertical axis. Both pairs
+are interleaved in a common-centroid order whose p and n wiring are mirror
+images. `make layout` builds build/layout/core.gds and its extraction, which
+every bench simulates; signoff/core.toml holds DRC, LVS and the core's own
+Vce row. The picture is made from the GDS by `make layout-png`
+(layout/png.py).
+
+![layout of the core](doc/layout.png)
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), made by
@@ -108,6 +121,8 @@ The project needs these tools on the machine:
   Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
   that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Magic 8.3 with the PDK's Magic set-up, and the KLayout Python module
+  (`requirements.txt`), for the layout.
 - Python 3 with numpy, scipy, scikit-rf and pytest (`requirements.txt`).
 
 ## Commands
@@ -129,6 +144,13 @@ the table in build/crossings/spec/table.md:
 
     make crossings
 
+The drawn core, its GDS with the marker layers that Magic leaves out, its
+extraction and the extraction with MOS fingers merged (build/layout and
+build/extracted); `make test`, `make chain` and `make crossings` build it
+first:
+
+    make layout
+
 `.ci/run` installs the Python packages and calls `make test`.
 
 ## Files
@@ -136,8 +158,9 @@ the table in build/crossings/spec/table.md:
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: driver, doubler, bias, core, coils, lodoubler (top level) |
+| layout/ | the Magic Tcl scripts of the core and its blocks, the GDS marker fix, the MOS finger merge and the picture generator |
 | benches/ | ngspice decks and their measurement scripts |
-| signoff/ | the configurations (lodoubler.toml at the locked corners, crossed.toml at the two crossings held in CI), the locked limits (copied unchanged) and the pending list |
+| signoff/ | the configurations (lodoubler.toml at the locked corners, crossed.toml at the two crossings held in CI, core.toml for the drawn core), the locked limits (copied unchanged) and the pending list |
 | crossings/ | the sixteen crossed corners for `make crossings` |
 | tests/ | pytest tests of the measurement code, with tests/cases |
 | doc/ | architecture, design review and design notes |

@@ -19,7 +19,7 @@ layout: build/layout/core.gds
 	signoff extract signoff/core.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
-build/layout/core.gds: layout/core.tcl layout/driver.tcl layout/bias.tcl layout/doubler.tcl layout/fix_gds.py
+build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/driver.tcl layout/bias.tcl layout/doubler.tcl layout/fix_gds.py
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT must name the folder of the process kits"; exit 1; }
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }

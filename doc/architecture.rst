@@ -177,9 +177,10 @@ doubler bypass     xrffd, cbfd and xrdfd above the doubler beside the cascode
                    base pin
 =================  ===========================================================
 
-Blocks use metal 1 to metal 3 (the doubler's ground strip metal 1 to 5); the
-core joins them on metal 3 and metal 4 and runs ground on metal 5 rails at
-both edges. Ports sit at the edge where their coil network sits: da_in_p,
+Blocks wire in metal 1 to metal 3, with the doubler's ground strip and output
+bus up to metal 5 and the MIM capacitors between metal 5 and top metal 1. The
+core joins the blocks on metal 3 and metal 4 and runs ground on metal 5 rails
+at both edges. Ports sit at the edge where their coil network sits: da_in_p,
 da_in_n and vb_da at the bottom (T1), da_out_p and da_out_n at the left and
 right beside the driver and fd_in_p and fd_in_n beside the doubler (T2), fd_out
 at the top (output network), and vcc, gnd, iref, range and vb_fd at the left.
@@ -191,18 +192,19 @@ bench then simulates.
 Budgets
 -------
 
-Typical corner, 2.5 V, 0 dBm in, from the schematic runs of
-``signoff run signoff/lodoubler.toml`` quoted in the README.
+Typical corner, 2.5 V, 0 dBm in, from the runs on the extracted core of
+``signoff run signoff/lodoubler.toml`` quoted in the README. The quiescent
+doubler current and the bias cell current are earlier schematic figures.
 
 =======================================  ==================
 Quantity                                 Value
 =======================================  ==================
 Driver current through T2, high/low      7.4 / 5.3 mA
-Doubler current under drive, high/low    9.0 / 4.5 mA
+Doubler current under drive, high/low    8.6 / 4.4 mA
 Doubler current, quiescent               0.19 mA
 Bias cell current (mirror and dividers)  1.4 mA
-DC power under drive, high               46.8 mW
-Output power, high / low                 +4.7 / -1.6 dBm
+DC power under drive, high               45.9 mW
+Output power, high / low                 +5.3 / -1.4 dBm
 Quiescent Vce, largest at 2.6 V          1.30 V
 =======================================  ==================
 

@@ -3,7 +3,7 @@ gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 set here [file dirname [file normalize [info script]]]
-foreach block {driver bias doubler} {
+foreach block {draw driver bias doubler} {
     source [file join $here $block.tcl]
 }
 
@@ -13,19 +13,12 @@ namespace eval core {
     variable edge 52.0
 }
 
-proc core::rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
 proc core::cut {layer x y {width 1.0} {height 1.0}} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    core::rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    draw::cut $layer $x $y $width $height
 }
 
 proc core::pin {name layer x1 y1 x2 y2} {
-    core::rect $layer $x1 $y1 $x2 $y2
+    draw::rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
@@ -37,24 +30,14 @@ proc core::place {cell name x y} {
     select clear
 }
 
-# generator cell centred on cx cy
-proc core::device {kind name cx cy args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$kind $name {*}$args
-    select cell $name
-    lassign [select bbox] x1 y1 x2 y2
-    move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
-    select clear
-}
-
 # metal3 column from y1 to y2 with a via3 to a metal4 track at y2
 proc core::drop {x y1 y2} {
-    core::rect m3 [expr {$x - 0.5}] [expr {min($y1, $y2)}] [expr {$x + 0.5}] [expr {max($y1, $y2)}]
+    draw::rect m3 [expr {$x - 0.5}] [expr {min($y1, $y2)}] [expr {$x + 0.5}] [expr {max($y1, $y2)}]
     core::cut via3 $x $y2 0.6 0.6
 }
 
 proc core::track {y x1 x2} {
-    core::rect m4 [expr {min($x1, $x2) - 0.5}] [expr {$y - 0.4}] [expr {max($x1, $x2) + 0.5}] [expr {$y + 0.4}]
+    draw::rect m4 [expr {min($x1, $x2) - 0.5}] [expr {$y - 0.4}] [expr {max($x1, $x2) + 0.5}] [expr {$y + 0.4}]
 }
 
 # two block pins joined by metal3 drops onto one metal4 track
@@ -68,7 +51,7 @@ proc core::join {xa ya xb yb ytrack} {
 proc core::cap_top {cx cy size dx} {
     set inner [expr {$size / 2.0 - 0.2}]
     set x [expr {$cx + $dx * ($size / 2.0 + 2.2)}]
-    core::rect m6 [expr {min($x, $cx + $dx * $inner) - 1.0}] [expr {$cy - 1.0}] [expr {max($x, $cx + $dx * $inner) + 1.0}] [expr {$cy + 1.0}]
+    draw::rect m6 [expr {min($x, $cx + $dx * $inner) - 1.0}] [expr {$cy - 1.0}] [expr {max($x, $cx + $dx * $inner) + 1.0}] [expr {$cy + 1.0}]
     core::cut m5 $x $cy 2.0 2.0
     foreach layer {via5 via4} { core::cut $layer $x $cy }
     return $x
@@ -77,7 +60,7 @@ proc core::cap_top {cx cy size dx} {
 proc core::cap_bottom {cx cy size dy} {
     set plate [expr {$size / 2.0 + 0.6}]
     set y [expr {$cy + $dy * ($plate + 0.9)}]
-    core::rect m5 [expr {$cx - 2.0}] [expr {min($y, $cy + $dy * ($plate - 0.1)) - 0.9}] [expr {$cx + 2.0}] [expr {max($y, $cy + $dy * ($plate - 0.1)) + 0.9}]
+    draw::rect m5 [expr {$cx - 2.0}] [expr {min($y, $cy + $dy * ($plate - 0.1)) - 0.9}] [expr {$cx + 2.0}] [expr {max($y, $cy + $dy * ($plate - 0.1)) + 0.9}]
     core::cut via4 $cx $y
     return $y
 }
@@ -107,7 +90,7 @@ proc draw_core {} {
     core::join 0.0 59.53 20.0 $bias_y 63.0
 
     # driver cascode base feed at the row, bypass on the bias side
-    core::device rppd xrfda -8.0 63.9 w 1.0 l 2.0 bar 0 guard 0
+    draw::device rppd xrfda -8.0 63.9 w 1.0 l 2.0 bar 0 guard 0
     core::pad -8.0 62.66 64.4
     core::drop -1.5 59.53 64.4
     core::track 64.4 -8.0 -1.5
@@ -115,8 +98,8 @@ proc draw_core {} {
     core::drop 36.3 $bias_y 66.6
     core::track 66.6 -8.0 36.3
     # the bypass sits on the axis over the tail rows, so both sides see it alike
-    core::device cap_cmim xcbda 0.0 27.0 w 20.0 l 20.0
-    core::rect m6 -1.0 36.6 1.0 67.6
+    draw::device cap_cmim xcbda 0.0 27.0 w 20.0 l 20.0
+    draw::rect m6 -1.0 36.6 1.0 67.6
     core::cut m5 0.0 66.6 2.0 2.0
     foreach layer {via5 via4} { core::cut $layer 0.0 66.6 }
     set ybottom [core::cap_bottom 0.0 27.0 20.0 -1]
@@ -129,19 +112,19 @@ proc draw_core {} {
     set yvcas [expr {$top + 7.6}]
     core::drop 32.4 [expr {$bias_y + 81.0}] 151.0
     core::track 151.0 32.4 49.0
-    core::rect m4 48.5 150.6 49.5 $yvcas
+    draw::rect m4 48.5 150.6 49.5 $yvcas
     core::track $yvcas 8.0 49.0
-    core::device rppd xrffd 8.0 $yfeed w 1.0 l 2.0 bar 0 guard 0
+    draw::device rppd xrffd 8.0 $yfeed w 1.0 l 2.0 bar 0 guard 0
     core::pad 8.0 [expr {$yfeed + 1.24}] $yvcas
     core::pad 8.0 [expr {$yfeed - 1.24}] $ycb
     core::drop -3.0 $top $ycb
     set capy [expr {$top + 14.0}]
-    core::device cap_cmim xcbfd -17.0 $capy w 20.0 l 20.0
+    draw::device cap_cmim xcbfd -17.0 $capy w 20.0 l 20.0
     set xtop [core::cap_top -17.0 $capy 20.0 1]
     core::track $ycb $xtop 8.0
-    core::rect m4 [expr {$xtop - 0.5}] $ycb [expr {$xtop + 0.5}] [expr {$capy + 0.5}]
+    draw::rect m4 [expr {$xtop - 0.5}] $ycb [expr {$xtop + 0.5}] [expr {$capy + 0.5}]
     set ybottom [core::cap_bottom -17.0 $capy 20.0 1]
-    core::device rsil xrdfd -32.0 [expr {$ybottom - 3.0}] w 2.0 l 1.0 bar 0 guard 0
+    draw::device rsil xrdfd -32.0 [expr {$ybottom - 3.0}] w 2.0 l 1.0 bar 0 guard 0
     core::track $ybottom -32.0 -17.0
     core::pad -32.0 [expr {$ybottom - 2.3}] $ybottom
     core::pad -32.0 [expr {$ybottom - 3.7}] [expr {$ybottom - 5.5}]
@@ -149,9 +132,9 @@ proc draw_core {} {
 
     # ground: metal5 rails at both edges, the doubler's strip, taps to the blocks' straps
     set gnd_top [expr {$ybottom - 4.5}]
-    core::rect m5 [expr {-$edge}] 0 [expr {-$edge + 3.0}] $gnd_top
-    core::rect m5 [expr {$edge - 3.0}] 0 $edge [expr {$doubler_y + 5.25}]
-    core::rect m5 [expr {-$edge}] $doubler_y $edge [expr {$doubler_y + 5.25}]
+    draw::rect m5 [expr {-$edge}] 0 [expr {-$edge + 3.0}] $gnd_top
+    draw::rect m5 [expr {$edge - 3.0}] 0 $edge [expr {$doubler_y + 5.25}]
+    draw::rect m5 [expr {-$edge}] $doubler_y $edge [expr {$doubler_y + 5.25}]
     core::cut via4 -50.5 [expr {$ybottom - 5.5}]
     foreach side {-1 1} {
         core::track 10.0 [expr {$side * 17.5}] [expr {$side * 50.5}]
@@ -166,7 +149,7 @@ proc draw_core {} {
     # supply: the driver's and the bias cell's straps joined on the left
     core::track 58.1 [expr {-$edge}] -14.0
     core::cut via3 -14.0 58.1 0.6 0.6
-    core::rect m4 -42.2 57.7 -41.3 75.0
+    draw::rect m4 -42.2 57.7 -41.3 75.0
     core::cut via3 -41.75 74.5 0.6 0.6
 
     # core ports
@@ -175,17 +158,17 @@ proc draw_core {} {
     core::pin da_in_p m3 -24.6 0 -23.4 1.2
     core::pin da_in_n m3 23.4 0 24.6 1.2
     core::pin vb_da m3 -0.5 0 0.5 1.2
-    core::rect m3 [expr {-$edge}] 51.43 -29.8 52.63
-    core::rect m3 29.8 51.43 $edge 52.63
+    draw::rect m3 [expr {-$edge}] 51.43 -29.8 52.63
+    draw::rect m3 29.8 51.43 $edge 52.63
     core::pin da_out_p m3 [expr {-$edge}] 51.43 [expr {-$edge + 1.2}] 52.63
     core::pin da_out_n m3 [expr {$edge - 1.2}] 51.43 $edge 52.63
     set yin [expr {$doubler_y + 7.125}]
-    core::rect m3 [expr {-$edge}] $yin -46.5 [expr {$yin + 1.0}]
-    core::rect m3 46.5 $yin $edge [expr {$yin + 1.0}]
+    draw::rect m3 [expr {-$edge}] $yin -46.5 [expr {$yin + 1.0}]
+    draw::rect m3 46.5 $yin $edge [expr {$yin + 1.0}]
     core::pin fd_in_p m3 [expr {-$edge}] $yin [expr {-$edge + 1.2}] [expr {$yin + 1.0}]
     core::pin fd_in_n m3 [expr {$edge - 1.2}] $yin $edge [expr {$yin + 1.0}]
     foreach {name y} [list iref [expr {$bias_y + 33.85}] range [expr {$bias_y + 25.74}]] {
-        core::rect m3 [expr {-$edge}] $y -45.0 [expr {$y + 1.0}]
+        draw::rect m3 [expr {-$edge}] $y -45.0 [expr {$y + 1.0}]
         core::pin $name m3 [expr {-$edge}] $y [expr {-$edge + 1.2}] [expr {$y + 1.0}]
     }
     core::drop 0.0 [expr {$bias_y + 81.0}] 151.0
@@ -193,7 +176,7 @@ proc draw_core {} {
     core::pin vb_fd m4 [expr {-$edge}] 150.6 [expr {-$edge + 1.0}] 151.4
     set ceiling [expr {$ybottom + 1.5}]
     # fd_out carries the doubler's whole current, 13 mA at ff_hot: 6.8 um of metal 3
-    core::rect m3 -2.0 [expr {$top - 2.8}] 4.8 $ceiling
+    draw::rect m3 -2.0 [expr {$top - 2.8}] 4.8 $ceiling
     core::pin fd_out m3 -2.0 [expr {$ceiling - 1.2}] 4.8 $ceiling
 }
 

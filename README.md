@@ -42,64 +42,68 @@ Vce row. The picture is made from the GDS by `make layout-png`
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by
-`signoff run` in a `.ci/run` of commit f4589e3 in a fresh clone. Worst is
-the worst of the five locked corners (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-or of the mismatch samples. The rejection rows are the worst of 20 fixed-seed
-mismatch samples at tt and of 28.5, 30 and 32 GHz in. Rows named after the
-locked limits are the specification's, the others are the project's own. The
-strap rows repeat a bench with 25 pH on both cascode base straps, which no
-extraction can give.
+Every figure below is from the extracted core (capacitance only, MOS fingers
+merged) inside the coil networks, made by `signoff run` in a `.ci/run` of
+commit ec1503f in a fresh clone. Worst is the worst of the five locked
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or of the mismatch samples.
+The rejection rows are the worst of 20 fixed-seed mismatch samples at tt and
+of 28.5, 30 and 32 GHz in. Rows named after the locked limits are the
+specification's, the others are the project's own. The strap rows repeat a
+bench with 25 pH on both cascode base straps, put into the extracted netlist,
+because no extraction gives inductance.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| pout_high | at least -4 dBm | 4.68 | 0.98 | ss_cold | met |
-| pout_low | at least -12 dBm | -1.61 | -5.51 | ss_cold | met |
-| rejection_high | at least 25 dBc | | 47.3 | tt, sample 15 | met |
-| rejection_low | at least 25 dBc | | 47.8 | tt, sample 15 | met |
-| rejection_high_stretch | at least 35 dBc | | 47.3 | tt, sample 15 | met (stretch) |
-| rejection_low_stretch | at least 35 dBc | | 47.8 | tt, sample 15 | met (stretch) |
-| flatness | at most 3 dB | 0.48 | 2.27 | ss_hot | met |
-| band_pout_min | at least -4 dBm | 4.23 | -0.67 | ss_hot | met |
-| pdc_high | at most 50 mW | 46.8 | 46.8 | tt | met |
-| rollett_k | at least 1 | 3.39 | 2.89 | ff_cold | met |
-| edwards_mu | at least 1 | 1.37 | 1.34 | ss_cold | met |
+| pout_high | at least -4 dBm | 5.26 | 1.98 | ss_hot | met |
+| pout_low | at least -12 dBm | -1.39 | -4.22 | ss_hot | met |
+| rejection_high | at least 25 dBc | | 42.6 | tt, sample 6 | met |
+| rejection_low | at least 25 dBc | | 41.9 | tt, sample 6 | met |
+| rejection_high_stretch | at least 35 dBc | | 42.6 | tt, sample 6 | met (stretch) |
+| rejection_low_stretch | at least 35 dBc | | 41.9 | tt, sample 6 | met (stretch) |
+| flatness | at most 3 dB | 0.63 | 1.62 | ss_hot | met |
+| band_pout_min | at least -4 dBm | 4.66 | 0.59 | ss_hot | met |
+| pdc_high | at most 50 mW | 45.9 | 45.9 | tt | met |
+| rollett_k | at least 1 | 2.28 | 1.66 | ff_cold | met |
+| edwards_mu | at least 1 | 1.22 | 1.16 | ff_cold | met |
 | model_error | at most 1 dB | | | | open, no model yet |
 | vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.36 | ff_hot | met |
-| function_tt | at least -4 dBm | 4.67 | 4.67 | tt | met |
-| function | at least -4 dBm | 4.67 | 0.93 | ss_cold | met |
-| quiet | at most -60 dBm | -178 | -173 | ss_cold | met |
-| drive_vce (2.6 V) | at most 1.5 V | 1.31 | 1.38 | ss_cold | met |
+| function_tt | at least -4 dBm | 5.23 | 5.23 | tt | met |
+| function | at least -4 dBm | 5.23 | 1.90 | ss_hot | met |
+| quiet | at most -60 dBm | -181 | -173 | ff_cold | met |
+| drive_vce (2.6 V) | at most 1.5 V | 1.32 | 1.38 | ss_cold | met |
 | noref_vce (2.6 V) | at most 1.5 V | 1.34 | 1.41 | ss_hot | met |
-| range_open | at most 2 % | 0.14 | 0.16 | ff_cold | met |
-| driver_current_high | at most 10 mA | 7.40 | 8.80 | ff_hot | met |
+| range_open | at most 2 % | 0.14 | 0.17 | ff_cold | met |
+| driver_current_high | at most 10 mA | 7.40 | 8.81 | ff_hot | met |
 | driver_current_low | at most 8 mA | 5.35 | 6.43 | ff_hot | met |
-| doubler_current_high | at most 6.5 mA | 8.94 | 8.94 | tt | open |
-| doubler_current_low | at most 4 mA | 4.48 | 4.48 | tt | open |
-| spur | at most -50 dBm | -73.1 | -56.2 | ff_hot | met |
+| doubler_current_high | at most 6.5 mA | 8.60 | 8.60 | tt | open, out of reach |
+| doubler_current_low | at most 4 mA | 4.43 | 4.43 | tt | open, out of reach |
+| spur | at most -50 dBm | -73.9 | -59.0 | ff_hot | met |
 | kick_decay | at least 20 dB | 49.8 | 48.4 | ss_hot | met |
-| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.009 | 0.025 | ff_cold | met |
-| strap_spur | at most -50 dBm | -71.3 | -58.8 | ff_cold | met |
-| strap_rollett_k | at least 1 | 3.39 | 2.88 | ff_cold | met |
-| strap_edwards_mu | at least 1 | 1.36 | 1.34 | ss_cold | met |
+| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.009 | 0.017 | ff_hot | met |
+| strap_spur | at most -50 dBm | -72.7 | -59.1 | ff_cold | met |
+| strap_rollett_k | at least 1 | 2.28 | 1.66 | ff_cold | met |
+| strap_edwards_mu | at least 1 | 1.22 | 1.16 | ff_cold | met |
 
 signoff/crossed.toml holds the two crossings where the first schematic
-failed, in the same run:
+failed, and signoff/core.toml the drawn core alone (DRC with no violation,
+LVS matching 74 devices and 13 ports, and the core's quiescent Vce), in the
+same run:
 
 | Row | Limit | xfss_24_hot | xsff_24_hot | Status |
 |---|---|---|---|---|
-| crossed_pout_high | at least -4 dBm | 7.77 | 0.79 | met |
-| crossed_pout_low | at least -12 dBm | 2.13 | -5.69 | met |
+| crossed_pout_high | at least -4 dBm | 6.79 | 1.70 | met |
+| crossed_pout_low | at least -12 dBm | 1.33 | -4.52 | met |
 | crossed_driver_current_high | at most 10 mA | 7.90 | 8.01 | met |
 | crossed_driver_current_low | at most 8 mA | 5.73 | 5.97 | met |
-| crossed_spur | at most -50 dBm | -63.9 | -78.1 | met |
-| crossed_drift | at most 0.1 dB | 0.007 | 0.012 | met |
-| crossed_rollett_k, crossed_edwards_mu | at least 1 | 2.61, 1.27 | 4.65, 1.45 | met |
-| crossed_strap_rollett_k, crossed_strap_edwards_mu | at least 1 | 2.60, 1.27 | 4.64, 1.45 | met |
+| crossed_spur | at most -50 dBm | -58.2 | -77.1 | met |
+| crossed_drift | at most 0.1 dB | 0.013 | 0.012 | met |
+| crossed_rollett_k, crossed_edwards_mu | at least 1 | 1.69, 1.16 | 3.77, 1.26 | met |
+| crossed_strap_rollett_k, crossed_strap_edwards_mu | at least 1 | 1.68, 1.16 | 3.77, 1.26 | met |
+| core_vce (2.6 V, core.toml) | at most 1.5 V | | 1.36 at ff_hot | met |
 
 Rows marked open stand in [signoff/pending](signoff/pending) with their reason,
-together with every part that is not built yet (the model, the layout, the
-planted faults and the datasheet) and the findings still open.
+together with every part that is not built yet (the model, the planted faults
+and the datasheet) and the findings still open.
 
 ## Ports
 
@@ -167,16 +171,14 @@ first:
 
 ## Run time
 
-A whole `.ci/run` of commit f4589e3 in a fresh clone with an empty HOME, on
-an 8-core machine with at most four signoff jobs, took 18 min 25 s of wall
-time and 65.8 CPU-minutes (65.1 user and 0.7 sys, measured with `time`;
-pytest 13 s, the spec check of signoff/lodoubler.toml 1008 s of wall time).
-The aim is 110 CPU-minutes on the schematic, so that the extracted core
-still fits under 150. The figure depends on the machine: on this one the
-chain at tt alone took 76 s of CPU (104 s with the benches of the earlier
-commit 1596c79), where the machine of the earlier 139.2 CPU-minute run took
-144 s with the earlier benches. Scaled by the ratio of those two times, the
-same run would take about 91 CPU-minutes on the earlier machine, an estimate
-that was not run. The chain's 25 runs (five corners and 20 mismatch samples) take about
-half of the time, each bound by the 0.5 ps step that the spur search needs.
-On a 2-core machine the run would take about 35 minutes, also an estimate.
+A whole `.ci/run` of commit ec1503f in a fresh clone with an empty HOME, on
+an 8-core machine with at most four signoff jobs, took 27 min 27 s of wall
+time and 97.8 CPU-minutes (97.1 user and 0.7 sys, measured with `time`;
+pytest 14 s, the spec check of signoff/lodoubler.toml 1464 s of wall time).
+The limit is 150 CPU-minutes. The extracted core costs more than the
+schematic (65.8 CPU-minutes for the schematic at commit f4589e3 on the same
+machine), mostly in its extra HBT units and wiring capacitance; merging the
+extraction's MOS fingers cut a chain run by about a quarter. The chain's 25
+runs (five corners and 20 mismatch samples) take about half of the time, each
+bound by the 0.5 ps step that the spur search needs. On a 2-core machine the
+run would take about 50 minutes, an estimate that was not run.

@@ -181,6 +181,13 @@ second CPU cut (the last entry):
      - at most 0.1 dB
      - 0.021 dB
 
+On the extracted core with the retuned networks (commit 26dd119), ``make
+crossings`` again held every row at every crossing. The worst were pout_high
+1.20 dBm and pout_low -5.09 dBm (xsfs_24_hot), flatness 2.08 dB (xsff_24_hot),
+the band's lowest point -0.35 dBm (xsfs_24_hot), K 1.21 and mu 1.058
+(xfss_26_cold), spur -55.8 dBm (xfss_26_hot) and drive_vce 1.39 V
+(xsff_24_cold).
+
 DC power and the doubler's current are rows at tt alone. At the crossings
 they reach 66.4 mW and 15.0 mA (xfss_26_hot, fast HBT against high resistors
 at 85 C), where the drive over Vt is largest. Two of the crossings,

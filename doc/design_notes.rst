@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the schematic, with its cause and
-the fix. Figures come from schematic runs of the benches at the corner named,
-or from transients of the same circuits made while tuning, which are not kept
-as benches.
+Each entry is a failure met while designing the circuit and its layout, with
+its cause and the fix. Figures come from schematic runs of the benches at the
+corner named, or from transients of the same circuits made while tuning, which
+are not kept as benches, unless the entry says they come from the extracted
+core.
 
 Doubler dead for the first 15 ns
 --------------------------------

@@ -3,8 +3,6 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-
 # strap from each joined cascode base row to its feed resistor or bypass: about 1 pH/um of
 # drawn length, never below 25 pH; Magic extracts no inductance, so it is inserted here
 STRAP_DA = 25e-12
@@ -76,7 +74,7 @@ def insert_straps(text, straps, name="core_strap"):
     return "\n".join(out) + "\n"
 
 
-def main(bench, deck, post, straps=None):
+def main(bench, deck, post, post_arguments, straps=None):
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         core = handle.read()
@@ -100,7 +98,7 @@ def main(bench, deck, post, straps=None):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SystemExit(f"{bench}: ngspice failed, see {folder}/run.log")
-    figures = subprocess.run([sys.executable, os.path.join(root, post)] + sys.argv[4:], cwd=root, capture_output=True, text=True)
+    figures = subprocess.run([sys.executable, os.path.join(root, post)] + post_arguments, cwd=root, capture_output=True, text=True)
     sys.stdout.write(figures.stdout)
     if figures.returncode != 0:
         sys.stderr.write(figures.stderr)
@@ -110,4 +108,4 @@ def main(bench, deck, post, straps=None):
 if __name__ == "__main__":
     if len(sys.argv) < 4:
         raise SystemExit("usage: straps.py BENCH DECK POST [POST ARGUMENTS]")
-    main(sys.argv[1], sys.argv[2], sys.argv[3])
+    main(sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:])

@@ -147,7 +147,7 @@ proc draw_core {} {
     }
 
     # supply: the driver's and the bias cell's straps joined on the left
-    core::track 58.1 [expr {-$edge}] -14.0
+    core::track 58.1 [expr {0.5 - $edge}] -14.0
     core::cut via3 -14.0 58.1 0.6 0.6
     draw::rect m4 -42.2 57.7 -41.3 75.0
     core::cut via3 -41.75 74.5 0.6 0.6
@@ -172,7 +172,7 @@ proc draw_core {} {
         core::pin $name m3 [expr {-$edge}] $y [expr {-$edge + 1.2}] [expr {$y + 1.0}]
     }
     core::drop 0.0 [expr {$bias_y + 81.0}] 151.0
-    core::track 151.0 [expr {-$edge}] 0.0
+    core::track 151.0 [expr {0.5 - $edge}] 0.0
     core::pin vb_fd m4 [expr {-$edge}] 150.6 [expr {-$edge + 1.0}] 151.4
     set ceiling [expr {$ybottom + 1.5}]
     # fd_out carries the doubler's whole current, 13 mA at ff_hot: 6.8 um of metal 3

@@ -29,7 +29,7 @@ core. The design is described in [doc/architecture.rst](doc/architecture.rst).
 
 ## Layout
 
-The core is drawn by layout/core.tcl in Magic (about 104 by 200 um), with the
+The core is drawn by layout/core.tcl in Magic (104 by 200 um), with the
 driver at the input edge (bottom), the bias cell in the middle and the doubler
 at the output edge (top), mirror-symmetric about the vertical axis. Both pairs
 are interleaved in a common-centroid order whose p and n wiring are mirror

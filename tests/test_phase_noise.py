@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -196,32 +195,11 @@ def test_resistor_sweeps_must_agree(tmp_path):
 
 # deck
 
-def instance_lines(text):
-    return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] in ("x", "X")}
-
-
-def test_deck_networks_follow_the_top_level():
-    deck = DECK.read_text()
-    top = (ROOT / "circuits" / "lodoubler.spice").read_text()
-    networks = top[top.index(".subckt networks"):top.index(".ends networks")]
-    defaults = dict(re.findall(r"(\w+)=(\S+)", networks.split("\n\n")[0]))
-    params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param l1p=.*$", deck, re.M).group(0)))
-    assert params == {name: defaults[name] for name in params}
-
-    theirs = instance_lines(networks)
-    ours = instance_lines(deck)
-    for name in ["xt1", "xc1p", "xct1", "xt2", "xc2p", "xc2s", "xr2sp", "xr2pp", "xr2pn",
-                 "xr2sn", "xrt2", "xct2p", "xct2s"]:
-        assert ours[name] == ["0" if token == "gnd" else token for token in theirs[name]]
-    for line in re.findall(r"^\.func .*$", top, re.M):
-        assert line in deck
-
-
 def test_deck_contract():
     lines = DECK.read_text().splitlines()
     assert lines[0][:1] not in "*."
     includes = [line for line in lines if line.lower().startswith(".include")]
-    assert includes == [".include $ROOT/circuits/coils.spice"]
+    assert includes == [".include $ROOT/circuits/coils.spice", ".include $ROOT/circuits/networks.spice"]
     assert ("xcore vcc 0 iref range da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n "
             "vb_fd fd_out core") in lines
     assert "set num_threads=1" in lines

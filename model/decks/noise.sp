@@ -1,10 +1,6 @@
 noise: driver output noise at the interstage, both ranges, and the kit resistors' thermal noise
 .include $ROOT/circuits/coils.spice
-
-* T1 and T2 lines, functions and parameters are copies of the top level's networks subckt
-.func rsilen(r) {(r-9)/7*1e-6}
-.func mimside(c) {(-0.1067+sqrt(0.01138+2.6667*c))/2*1e-6}
-.param l1p=443p l1s=234p c1p=64 l2p=500p l2s=380p c2p=2 c2s=4
+.include $ROOT/circuits/networks.spice
 
 * supply, reference and range
 vsup vcc 0 {vdd}
@@ -20,25 +16,13 @@ vin sp 0 dc 0 ac 1
 rsp sp in_p 50
 rsn in_n 0 50
 
-* T1 input balun
-xt1 in_p in_n ct1 da_in_p da_in_n vb_da xfmr lp={l1p} ls={l1s} f0=30g
-xc1p in_p in_n cap_cmim w={mimside(c1p)} l={mimside(c1p)}
-xct1 vb_da 0 cap_cmim w=18u l=18u
-
-* T2 interstage with its shunts and centre taps
-xt2 da_out_p da_out_n ct2p fd_in_p fd_in_n vb_fd xfmr lp={l2p} ls={l2s} f0=30g
-xc2p da_out_p da_out_n cap_cmim w={mimside(c2p)} l={mimside(c2p)}
-xc2s fd_in_p fd_in_n cap_cmim w={mimside(c2s)} l={mimside(c2s)}
-xr2sp fd_in_p r2a 0 rsil w=1u l={rsilen(40)}
-xr2pp r2a r2m 0 rppd w=8u l=0.65u
-xr2pn r2m r2b 0 rppd w=8u l=0.65u
-xr2sn r2b fd_in_n 0 rsil w=1u l={rsilen(40)}
-xrt2 vcc ct2p 0 rsil w=2u l=2.2u
-xct2p ct2p 0 cap_cmim w=40u l=40u
-xct2s vb_fd 0 cap_cmim w=18u l=18u
+* the networks, with the 100 ohm load on T3
+xnet in_p in_n out_p out_n vcc 0 da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out networks
+rlp out_p 0 50
+rln out_n 0 50
 
 * doubler output on the supply
-* the 30 GHz trap holds fd_out near ground at the carrier, so the output network is left out
+* the 30 GHz trap holds fd_out near ground at the carrier anyway
 vfdo vcc fd_out 0
 
 xcore vcc 0 iref range da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out core

@@ -34,6 +34,19 @@ VCE_GROUPS = {
 }
 
 
+# collector and base net of each group, for the collector-base voltage under drive
+# (the pair's n side and the other cascode mirror these)
+VCB_GROUPS = {
+    "drv_pair_p": (CORE + "xdrv.ce_p", TOP + "da_in_p"),
+    "drv_cascode_p": (TOP + "da_out_p", CORE + "cas_da"),
+    "drv_tail_fixed": (CORE + "xdrv.tail", CORE + "nt"),
+    "dbl_pair": (CORE + "xdbl.cn", TOP + "fd_in_p"),
+    "dbl_cascode": (TOP + "fd_out", CORE + "cas_fd"),
+    "bias_widlar": (CORE + "xbias.pc", TOP + "iref"),
+    "bias_widlar_cascode": (CORE + "xbias.pg", TOP + "vb_da"),
+}
+
+
 def window_lines(t, vd, f0, t_start, periods=PERIODS):
     """Output line at 2 f0, fundamental rejection and largest non-harmonic line of one window."""
     second = spectrum.tone(t, vd, f0, t_start, periods, 2)
@@ -64,6 +77,22 @@ def vce_vectors():
     for collector, emitter in VCE_GROUPS.values():
         lines.append(f"v({collector})" if emitter is None else f"v({collector})-v({emitter})")
     return lines
+
+
+def vcb_vectors():
+    """ngspice expressions of every group's Vcb, in VCB_GROUPS order."""
+    return [f"v({collector})-v({base})" for collector, base in VCB_GROUPS.values()]
+
+
+def window_peak(t, values, f0, t_start, periods=PERIODS):
+    """Largest raw sample over whole periods from t_start."""
+    t_stop = t_start + periods / f0
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is not inside the data")
+    inside = (t >= t_start) & (t <= t_stop)
+    if not inside.any():
+        raise ValueError("no sample inside the window")
+    return float(np.max(values[inside]))
 
 
 def pair(t, vd, f0, t_first):

@@ -191,16 +191,34 @@ def test_drive_worst_vce_in_either_range(tmp_path, hot_group, hot_range):
     inside = high if hot_range == "high" else ~high
     groups[hot_group] = np.where(inside, 1.35, 1.1) + ripple
     groups[3] = np.where(inside, 1.05, 1.25)
+    bases = [np.full_like(t, 0.5) for _ in windows.VCB_GROUPS]
     path = tmp_path / "drive.txt"
-    write_wrdata(path, t, groups)
+    write_wrdata(path, t, groups + bases)
     figures = drive.analyse(path)
     assert figures["vce_drive_max_v"] == pytest.approx(1.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("hot_range", ["high", "low"])
+def test_drive_peaks_take_the_larger_range(tmp_path, hot_range):
+    t = np.arange(0, 23.4e-9, STEP)
+    high = t < 13.2e-9
+    inside = high if hot_range == "high" else ~high
+    groups = [np.full_like(t, 1.0) for _ in windows.VCE_GROUPS]
+    groups[7] = 1.2 + np.where(inside, 0.9, 0.4) * np.sin(2 * np.pi * 60e9 * t)
+    bases = [np.full_like(t, 0.5) for _ in windows.VCB_GROUPS]
+    bases[4] = 0.3 + np.where(inside, 1.1, 0.6) * np.cos(2 * np.pi * 60e9 * t)
+    path = tmp_path / "drive.txt"
+    write_wrdata(path, t, groups + bases)
+    figures = drive.analyse(path)
+    assert figures["vce_peak_dbl_cascode_v"] == pytest.approx(2.1, abs=0.01)
+    assert figures["vcb_peak_dbl_cascode_v"] == pytest.approx(1.4, abs=0.01)
+    assert figures["vce_peak_drv_pair_p_v"] == pytest.approx(1.0)
 
 
 def test_drive_short_file_fails(tmp_path):
     t = np.arange(0, 20e-9, STEP)
     path = tmp_path / "drive.txt"
-    write_wrdata(path, t, [np.ones_like(t)] * len(windows.VCE_GROUPS))
+    write_wrdata(path, t, [np.ones_like(t)] * (len(windows.VCE_GROUPS) + len(windows.VCB_GROUPS)))
     with pytest.raises(ValueError):
         drive.analyse(path)
 
@@ -315,6 +333,15 @@ def test_deck_vce_lines_follow_the_table(deck):
     assert lines == expected
     vectors = " ".join(f"vce{index + 1}" for index in range(len(expected)))
     assert vectors in text
+
+
+def test_drive_deck_vcb_lines_follow_the_table():
+    text = (Path(windows.__file__).parent / "drive.sp").read_text()
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("let vcb")]
+    expected = [f"let vcb{index + 1} = {expression}" for index, expression in enumerate(windows.vcb_vectors())]
+    assert lines == expected
+    vectors = " ".join(f"vcb{index + 1}" for index in range(len(expected)))
+    assert vectors + "\n" in text
 
 
 # decks against the window plans

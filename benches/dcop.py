@@ -39,6 +39,9 @@ def analyse(path):
     print(f"dcop largest Vce with iref absent: {absent_value:.4f} V in {absent_key[1]}, {absent_key[0]}")
 
     figures = {"vce_max_v": worst_value, "vce_noref_max_v": absent_value}
+    for name in windows.VCE_GROUPS:
+        group = {key: value for key, value in quiescent.items() if key[1] == name}
+        figures[f"vce_dc_{name}_v"] = spectrum.worst(group, lowest=False)[1]
     for phase in WINDOWS:
         idrv, idbl, isup = currents[phase]
         figures[f"idrv_{phase}_ma"] = idrv

@@ -23,6 +23,9 @@ def analyse(path):
     key, value = spectrum.worst(vce, lowest=False)
     print(f"drive largest cycle-averaged Vce: {value:.4f} V in {key[1]}, {key[0]} range")
     figures["vce_drive_max_v"] = value
+    for name in windows.VCE_GROUPS:
+        group = {key: level for key, level in vce.items() if key[1] == name}
+        figures[f"vce_mean_{name}_v"] = spectrum.worst(group, lowest=False)[1]
 
     # instantaneous peaks of each group, larger of the two ranges, for the safe-operating table
     for kind, groups, values in (("vce", windows.VCE_GROUPS, vectors[:count]), ("vcb", windows.VCB_GROUPS, vectors[count:])):

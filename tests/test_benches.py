@@ -258,6 +258,8 @@ def test_dcop_worst_vce_in_both_ranges(tmp_path, hot_phase):
     figures = dcop.analyse(path)
     assert figures["vce_max_v"] == pytest.approx(1.42, abs=1e-6)
     assert figures["vce_noref_max_v"] == pytest.approx(1.31, abs=1e-6)
+    assert figures["vce_dc_drv_cascode_n_v"] == pytest.approx(1.42, abs=1e-6)
+    assert figures["vce_dc_dbl_pair_v"] == pytest.approx(1.0, abs=1e-6)
     assert figures["idrv_low_ma"] == pytest.approx(6.0, rel=1e-6)
     assert figures["range_open_error_pct"] == pytest.approx(1.0, rel=1e-3)
 

@@ -43,16 +43,14 @@ def model(folder):
     drive = blocks.drive_block(os.path.join(folder, "drive.txt"))
     network = blocks.output_network(os.path.join(folder, "output.txt"))
     exponent = power.drive_exponent(drive["high"]["i_zero"], drive["low"]["i_zero"], drive["high"]["vd"], drive["low"]["vd"])
-    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temp = float(os.environ["SIGNOFF_TEMP"])
     vt = rejection.thermal_voltage(temp)
     areas = rejection.draw_areas(DRAWS, SEED)
     noise = phase_noise.resistor_check(folder)
 
     result = {"exponent": exponent, "band_hz": list(BAND), "ranges": {}}
     for mode in RANGES:
-        block = dict(drive[mode])
-        block["exponent"] = exponent
-        block["z_interstage"] = blocks.interstage(os.path.join(folder, f"interstage_{mode}.txt"))
+        block = drive[mode]
         band = [power.output_power(block, network, f) for f in BAND]
 
         # rejection at the output, worst of the three inputs for each draw
@@ -71,6 +69,8 @@ def model(folder):
             "pout_dbm": power.output_power(block, network, F0),
             "band_dbm": band,
             "vd_v": abs(block["vd"]),
+            "band_vd_v": {f"{f / 1e9:g}": abs(vd) for f, (vd, _) in sorted(block["band"].items())},
+            "band_i_zero_ma": {f"{f / 1e9:g}": 1e3 * abs(current) for f, (_, current) in sorted(block["band"].items())},
             "i_zero_ma": 1e3 * abs(block["i_zero"]),
             "rejection_mean_dbc": mean,
             "rejection_worst20_dbc": worst_of_samples,

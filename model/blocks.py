@@ -14,7 +14,10 @@ TEST_PERIODS = 8
 
 # window starts (s) in the drive deck's timeline; test k starts 0.5 ns after test k - 1
 TEST_AMPLITUDES = (0.3, 0.8, 1.2, 1.6)
-DRIVE_PLAN = {"high": {"base": 11.0e-9, "offset": 11.85e-9, "tests": 12.35e-9}, "low": {"base": 24.15e-9, "offset": 25.0e-9, "tests": 25.5e-9}}
+DRIVE_PLAN = {
+    "high": {"base": 11.0e-9, "offset": 11.85e-9, "tests": 12.35e-9, 28.5e9: 16.95e-9, 32e9: 18.35e-9},
+    "low": {"base": 26.9e-9, "offset": 27.75e-9, "tests": 28.25e-9, 28.5e9: 32.85e-9, 32e9: 34.25e-9},
+}
 TEST_STEP = 0.5e-9
 OFFSET_V = 5e-3
 
@@ -23,15 +26,16 @@ def drive_block(path, plan=DRIVE_PLAN, amplitudes=TEST_AMPLITUDES, offset=OFFSET
     """Per-range figures of the drive deck's output at F0.
 
     Returns {range: {vd, i_zero, a_values, b_values, amplitudes, pair_p, pair_n, alpha,
-    driver, i_one}}: phasors of the interstage drive and of the currents into the held fd_out
+    driver, i_one, band}}: phasors of the interstage drive and of the currents into the held fd_out
     (2f for the Norton current, f for the fundamental), and the pair sides' fundamentals.
-    Each test amplitude has a cosine window, then a sine window TEST_STEP later.
+    Each test amplitude has a cosine window, then a sine window TEST_STEP later. band maps
+    each input frequency to its (Vd, I0) phasors.
     """
     t, (vd, source, side_p, side_n, _) = spectrum.read_wrdata(path, 5)
     blocks = {}
     for mode, starts in plan.items():
         def line(values, start, harmonic, periods=TEST_PERIODS):
-            begin = starts[start] if isinstance(start, str) else start
+            begin = starts[start] if start in starts else start
             return spectrum.tone(t, values, F0, begin, periods, harmonic)
 
         i_zero = line(source, "base", 2, BASE_PERIODS)
@@ -61,14 +65,12 @@ def drive_block(path, plan=DRIVE_PLAN, amplitudes=TEST_AMPLITUDES, offset=OFFSET
             "alpha": (shifted_one - i_one) / common_change,
             "driver": (shifted_one - i_one) / offset,
             "i_one": i_one,
+            "band": {F0: (line(vd, "base", 1, BASE_PERIODS), i_zero)},
         }
+        for frequency in (28.5e9, 32e9):
+            start = starts[frequency]
+            blocks[mode]["band"][frequency] = tuple(spectrum.tone(t, values, frequency, start, BASE_PERIODS, harmonic) for values, harmonic in ((vd, 1), (source, 2)))
     return blocks
-
-
-def interstage(path):
-    """Interstage transimpedance from an AC file of one range, as a callable of frequency."""
-    f, data = spectrum.read_groups(path, 1, 3)
-    return power.interpolator(f, data[:, 0, 0] + 1j * data[:, 0, 1])
 
 
 def output_network(path):

@@ -66,32 +66,49 @@ def power_dbm(v_peak, load_ohm=LOAD_OHM):
 
 
 def drive_exponent(i_high, i_low, v_high, v_low):
-    """Slope n of ln|I2| against ln|Vd| through the two ranges' points."""
+    """Slope n of ln|I2| against ln|Vd| through two points."""
     if not (abs(v_high) > 0 and abs(v_low) > 0 and abs(i_high) > 0 and abs(i_low) > 0):
-        raise ValueError("drive and current must be non-zero in both ranges")
+        raise ValueError("drive and current must be non-zero at both points")
     if math.isclose(abs(v_high), abs(v_low), rel_tol=1e-3):
-        raise ValueError("the two ranges give the same drive, so the slope is undefined")
+        raise ValueError("the two points have the same drive, so the slope is undefined")
     return math.log(abs(i_high) / abs(i_low)) / math.log(abs(v_high) / abs(v_low))
+
+
+def current_scale(band, f_in, f0=30e9):
+    """|I0(f_in)| / |I0(f0)| from the held run's three inputs, by a parabola in ln|I0|.
+
+    band maps input frequency to (Vd, I0). Raises ValueError outside the measured inputs.
+    """
+    frequencies = sorted(band)
+    if len(frequencies) != 3 or f0 not in band:
+        raise ValueError("the held run must give three inputs, one of them f0")
+    if not frequencies[0] <= f_in <= frequencies[-1]:
+        raise ValueError(f"{f_in:.6g} Hz is outside the held run's inputs")
+    levels = [math.log(abs(band[f][1])) for f in frequencies]
+    fit = np.polyfit(np.array(frequencies) / f0, levels, 2)
+    return math.exp(np.polyval(fit, f_in / f0) - np.polyval(fit, 1.0))
 
 
 def output_power(block, network, f_in, f0=30e9):
     """Model output power in dBm at 2 f_in for one range.
 
-    block holds the range's measured figures at f0: i_zero (Norton 2f current), amplitudes,
-    a_values, b_values (conversion admittance at the two test amplitudes), exponent n and
-    z_interstage(f) (interstage transimpedance, a callable). network holds y_load(f) and
-    transfer(f) of the output network alone (callables at the output frequency).
+    block holds the range's measured figures: i_zero (Norton 2f current at f0), band
+    (input frequency to (Vd, I0)), amplitudes, a_values and b_values (conversion admittance
+    at each test amplitude, at f0). network holds y_load(f) and transfer(f) of the output
+    network alone (callables at the output frequency).
 
-      Vd(f)  = Vd(f0) |Zint(f)| / |Zint(f0)|           driver as a current source into T2
-      I0(f)  = I0(f0) (Vd(f) / Vd(f0))^n               the pair's 2f current against drive
-      A(f)   = A(f0) + Yload(2 f0) - Yload(2 f)         the network's part of A moves with f
+      I0(f)  = I0(f0) |I0(f)| / |I0(f0)|               measured at three inputs
+      Ycore  = -A(f0) - Yload(2 f0)                     the core's part of A at fd_out
+      A(f)   = -(Re Ycore + j Im Ycore f / f0) - Yload(2 f)   its susceptance is capacitive
       I0 + A V + B conj(V) = 0                          fd_out swing with nothing holding it
       Pout   = |T(2 f) V|^2 / (2 Rload)
     """
-    scale = (abs(block["z_interstage"](f_in)) / abs(block["z_interstage"](f0))) ** block["exponent"]
-    i_zero = block["i_zero"] * scale
-    shift = network["y_load"](2 * f0) - network["y_load"](2 * f_in)
-    a_values = tuple(a + shift for a in block["a_values"])
+    i_zero = block["i_zero"] * current_scale(block["band"], f_in, f0)
+    anchor = network["y_load"](2 * f0)
+    a_values = []
+    for a in block["a_values"]:
+        core = -a - anchor
+        a_values.append(-complex(core.real, core.imag * f_in / f0) - network["y_load"](2 * f_in))
     v = swing(i_zero, block["amplitudes"], a_values, block["b_values"])
     return power_dbm(network["transfer"](2 * f_in) * v)
 

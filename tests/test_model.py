@@ -89,27 +89,41 @@ def constant(value):
     return lambda f: complex(value)
 
 
+FLAT_BAND = {28.5e9: (0.46, 0.010), 30e9: (0.46, 0.010), 32e9: (0.46, 0.010)}
+
+
 def test_output_power_known_answer():
     # B = 0 and A fixed: V = -I0 / A = 1 V at fd_out, half of it at the load, 1.25 mW
     block = {
         "i_zero": complex(0.010, 0), "amplitudes": (0.3, 1.0), "a_values": (complex(-0.01, 0),) * 2,
-        "b_values": (0j, 0j), "exponent": 2.8, "z_interstage": constant(50),
+        "b_values": (0j, 0j), "band": FLAT_BAND,
     }
     network = {"y_load": constant(0.002), "transfer": constant(0.5)}
     assert power.output_power(block, network, 30e9) == pytest.approx(10 * math.log10(1.25), abs=1e-6)
 
 
-def test_output_power_follows_the_drive_and_the_load():
-    # a drive 10 % higher at 31 GHz raises the current by 1.1^n, and the network's own
-    # admittance change moves A
+def test_output_power_follows_the_current_and_the_load():
+    # I0 10 % higher at 32 GHz, the network's conductance up by 2 mS, and the core's
+    # susceptance of 3 mS scaled by 32/30
     block = {
-        "i_zero": complex(0.010, 0), "amplitudes": (0.3, 1.0), "a_values": (complex(-0.01, 0),) * 2,
-        "b_values": (0j, 0j), "exponent": 2.0, "z_interstage": lambda f: complex(50 if f < 30.5e9 else 55),
+        "i_zero": complex(0.010, 0), "amplitudes": (0.3, 1.0), "a_values": (complex(-0.01, -0.003),) * 2,
+        "b_values": (0j, 0j), "band": {28.5e9: (0.4, 0.0095), 30e9: (0.46, 0.010), 32e9: (0.5, 0.011)},
     }
     network = {"y_load": lambda f: complex(0.002 if f < 61e9 else 0.004), "transfer": constant(0.5)}
-    current = 0.010 * 1.1 ** 2
-    expected = power.power_dbm(0.5 * current / 0.012)
-    assert power.output_power(block, network, 31e9) == pytest.approx(expected, abs=1e-6)
+    core = complex(0.008, 0.003 * 32 / 30)
+    expected = power.power_dbm(0.5 * 0.011 / abs(core + 0.004))
+    assert power.output_power(block, network, 32e9) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_scale_through_three_inputs(order):
+    levels = {28.5e9: 0.008, 30e9: 0.010, 32e9: 0.011}
+    band = {f: (0.4, levels[f]) for f in list(levels)[::order]}
+    assert power.current_scale(band, 28.5e9) == pytest.approx(0.8)
+    assert power.current_scale(band, 32e9) == pytest.approx(1.1)
+    assert 1.0 < power.current_scale(band, 31e9) < 1.1
+    with pytest.raises(ValueError):
+        power.current_scale(band, 33e9)
 
 
 def test_interpolator_refuses_outside_and_unordered_grids():
@@ -170,7 +184,7 @@ def test_thermal_voltage_at_room_temperature():
 # block results
 
 def drive_file(path):
-    t = np.arange(0, 29.3e-9, 0.25e-12)
+    t = np.arange(0, 34.8e-9, 0.25e-12)
     w = 2 * np.pi * 30e9
     vd = 0.46 * np.cos(w * t)
     side_p = 0.008 * np.cos(w * t) + 0.005 * np.cos(2 * w * t)
@@ -188,6 +202,10 @@ def drive_file(path):
             for start, phasor in ((cosine, amplitude + 0j), (cosine + blocks.TEST_STEP, -1j * amplitude)):
                 mask = inside(start, blocks.TEST_PERIODS)
                 source[mask] = (delivered(phasor) * np.exp(2j * w * t[mask])).real
+        for frequency in (28.5e9, 32e9):
+            mask = (t >= starts[frequency] - 1e-12) & (t < starts[frequency] + blocks.BASE_PERIODS / frequency + 1e-12)
+            vd[mask] = 0.5 * np.cos(2 * np.pi * frequency * t[mask])
+            source[mask] = 0.011 * np.cos(4 * np.pi * frequency * t[mask])
         mask = inside(starts["offset"], blocks.TEST_PERIODS)
         source[mask] = (I_ZERO * np.exp(2j * w * t[mask])).real + 1e-4 * np.cos(w * t[mask])
         side_p[mask] += 1e-4 * np.cos(w * t[mask])
@@ -207,6 +225,9 @@ def test_drive_block_reads_the_planned_windows(tmp_path):
             assert b == pytest.approx(B_TRUE, abs=1e-4)
         assert figures["alpha"] == pytest.approx(1.0, abs=0.01)
         assert figures["driver"] == pytest.approx(1e-4 / blocks.OFFSET_V, rel=0.01)
+        for frequency in (28.5e9, 32e9):
+            assert abs(figures["band"][frequency][0]) == pytest.approx(0.5, rel=1e-3)
+            assert abs(figures["band"][frequency][1]) == pytest.approx(0.011, rel=1e-3)
 
 
 def test_drive_block_fails_on_a_short_or_garbled_file(tmp_path):

@@ -1,4 +1,4 @@
-model transfer: interstage transimpedance with the core quiescent, both ranges, and the output network alone at fd_out
+model transfer: the output network alone at fd_out, with the core quiescent beside it
 .include $ROOT/circuits/coils.spice
 .include $ROOT/circuits/networks.spice
 .include $ROOT/benches/fixture.spice
@@ -15,24 +15,12 @@ xcore vcc 0 iref range da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n v
 xnet in_p in_n out_p out_n vcc 0 da_in_p da_in_n vb_da da_out_p da_out_n fd_in_p fd_in_n vb_fd fd_out networks
 vcore fd_core vcc 0
 
-* test currents: differential into the driver's collectors, and into fd_out
-idp 0 da_out_p dc 0 ac 0.5
-idn da_out_n 0 dc 0 ac 0.5
-iout 0 fd_out dc 0 ac 0
+* test current into fd_out
+iout 0 fd_out dc 0 ac 1
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-ac lin 41 26g 34g
-let zint = v(fd_in_p) - v(fd_in_n)
-wrdata interstage_high.txt zint
-alter vrange dc=0
-ac lin 41 26g 34g
-let zint = v(fd_in_p) - v(fd_in_n)
-wrdata interstage_low.txt zint
-alter idp acmag=0
-alter idn acmag=0
-alter iout acmag=1
 ac lin 161 20g 100g
 let zout = v(out_p) - v(out_n)
 let zfd = v(fd_out)

@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 # at most four signoff jobs: eight ngspice runs on eight cores cost about 15 % more CPU each
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all chain crossings layout layout-png test pytest signoff deps clean
+.PHONY: all chain crossings layout layout-png datasheet-plots test pytest signoff deps clean
 
 all: test
 
@@ -28,6 +28,11 @@ build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/driver.tcl layout/
 # the layout picture of the README, committed
 layout-png: build/layout/core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/png.py build/layout/core.gds doc/layout.png
+
+# the datasheet curves in doc/ from a finished signoff run of signoff/lodoubler.toml, committed
+PLOTS_RUN ?= build/signoff/lodoubler
+datasheet-plots:
+	$(PYTHON) doc/plots.py $(PLOTS_RUN)
 
 # main job: the whole chain at the typical corner, output power and rejection
 # signoff sim exits 1 for a missed row too, so only a run that left no chain figures fails here

@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 # at most four signoff jobs: eight ngspice runs on eight cores cost about 15 % more CPU each
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all chain crossings layout layout-png datasheet-plots test pytest signoff deps clean
+.PHONY: all chain crossings layout layout-png datasheet-plots datasheet test pytest signoff deps clean
 
 all: test
 
@@ -33,6 +33,10 @@ layout-png: build/layout/core.gds
 PLOTS_RUN ?= build/signoff/lodoubler
 datasheet-plots:
 	$(PYTHON) doc/plots.py $(PLOTS_RUN)
+
+# the datasheet's generated parts, from a finished sign-off run
+datasheet: datasheet-plots layout-png
+	$(PYTHON) doc/results.py signoff/lodoubler.toml $(PLOTS_RUN)/spec/values.csv doc/results.rst
 
 # main job: the whole chain at the typical corner, output power and rejection
 # signoff sim exits 1 for a missed row too, so only a run that left no chain figures fails here

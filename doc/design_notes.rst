@@ -640,3 +640,47 @@ onto 0.033 ohm and 8 pH to ground in the extracted netlist (a one-off run of
 the band bench at ss_hot, not a bench of CI), the band's lowest point fell
 from 0.59 to -1.51 dBm and its ripple rose from 1.62 to 2.32 dB, so the
 carrier stays above the -4 dBm limit with 2.5 dB to spare.
+
+Model of the output power
+-------------------------
+
+The model's 60 GHz output power must lie within 1 dB of the transistors' at
+every corner. Each step below was run with the model bench on the extraction,
+the first two at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output model at fd_out
+     - Error, high range
+     - Error, low range
+   * - Held run's Norton current into the quiescent transimpedance (AC, core at its quiescent point)
+     - -0.08 dB at tt
+     - -0.72 dB at tt
+   * - The same, with the cascode biased at the driven average current in the AC run
+     - +1.8 dB at tt
+     - +1.8 dB at tt
+   * - Conversion admittance from 60 GHz test voltages at 0.3 and 1.0 V, self-consistent swing
+     - +1.44 dB at ff_hot
+     - 0.3 dB or less
+   * - The same at 0.3, 0.8, 1.2 and 1.6 V (kept)
+     - +0.75 dB at ss_hot
+     - 0.33 dB or less
+
+The quiescent transimpedance misses how the driven cascode loads fd_out: in
+the low range the chain carried 9 % more effective 2f current than the held
+run, although each pair side's own 2f current agreed within 0.2 %. Biasing
+the cascode at its average current overshoots, because its output admittance
+is far from linear in its current. The conversion admittance, taken under
+drive with a test voltage on fd_out as a cosine and a sine, keeps the pump's
+own time-varying state. Two amplitudes up to 1.0 V missed the clipping of
+the cascode at the fast corners, where the free swing reaches 1.3 V, so four
+amplitudes up to 1.6 V are kept.
+
+The first frequency model scaled the Norton current with the quiescent
+interstage transimpedance, which rises across the band while the driven
+interstage does not, so the model's band rose by 1.5 dB where the
+transistors fall by 0.5 dB. The held run now measures the Norton current at
+28.5, 30 and 32 GHz in, and the core's susceptance at fd_out scales with
+frequency. At 64 GHz out the model still reads up to 1.3 dB above the band
+bench (ss_hot), because the conversion admittance is taken at 30 GHz in only.

@@ -65,7 +65,7 @@ because no extraction gives inductance.
 | pdc_high | at most 50 mW | 45.9 | 45.9 | tt | met |
 | rollett_k | at least 1 | 2.28 | 1.66 | ff_cold | met |
 | edwards_mu | at least 1 | 1.22 | 1.16 | ff_cold | met |
-| model_error | at most 1 dB | | | | open, no model yet |
+| model_error | at most 1 dB | 0.27 | 0.75 | ss_hot | met in the model bench alone (`signoff sim`, commit 9358b13), not yet in a full run |
 | vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.36 | ff_hot | met |
 | function_tt | at least -4 dBm | 5.23 | 5.23 | tt | met |
 | function | at least -4 dBm | 5.23 | 1.90 | ss_hot | met |
@@ -166,8 +166,9 @@ first:
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | the configurations (lodoubler.toml at the locked corners, crossed.toml at the two crossings held in CI, core.toml for the drawn core), the locked limits (copied unchanged) and the pending list |
 | crossings/ | the sixteen crossed corners for `make crossings` |
-| tests/ | pytest tests of the measurement code, with tests/cases |
-| doc/ | architecture, design review and design notes |
+| model/ | the Python model, its block decks and the model bench |
+| tests/ | pytest tests of the measurement code and the model, with tests/cases and the planted faults in tests/faults |
+| doc/ | datasheet, architecture, design review and design notes, and the generators of the datasheet's table and curves |
 
 ## Run time
 
@@ -182,3 +183,9 @@ extraction's MOS fingers cut a chain run by about a quarter. The chain's 25
 runs (five corners and 20 mismatch samples) take about half of the time, each
 bound by the 0.5 ps step that the spur search needs. On a 2-core machine the
 run would take about 50 minutes, an estimate that was not run.
+
+The model bench and the tail_ratio fault came later and have not been timed
+in a whole `.ci/run`. The model bench alone took 15.0 CPU-minutes at the five
+corners (`signoff sim` with five jobs at commit 9358b13), and the fault runs
+the same bench again on its patched copy, so the whole run is expected near
+130 CPU-minutes, which is not yet measured.

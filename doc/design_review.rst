@@ -166,8 +166,10 @@ Review of the design as built
      - serious
      - The model row, the block runs behind it and the driver's .noise run
        have no bench.
-     - Not built yet.
-     - open (listed)
+     - The model bench runs the block decks (held drive, output network,
+       driver .noise with a resistor noise check) and its own chain run at
+       every corner.
+     - model (model_error, model_pout_high, model_pout_low)
    * - N4
      - minor
      - A differential kick excites no common-mode node, so the doubler
@@ -225,8 +227,9 @@ output network, tail and cascode bypass changes.
      - serious
      - No bench runs the model, the driver's .noise or the model's agreement
        with the transistors.
-     - Not built yet.
-     - open (listed)
+     - The model bench compares the model's 60 GHz power with its own chain
+       run in both ranges at every corner.
+     - model (model_error)
    * - M3
      - minor
      - With the 100 kohm left on the pin and iref absent, the keep-alive

@@ -684,3 +684,36 @@ transistors fall by 0.5 dB. The held run now measures the Norton current at
 28.5, 30 and 32 GHz in, and the core's susceptance at fd_out scales with
 frequency. At 64 GHz out the model still reads up to 1.3 dB above the band
 bench (ss_hot), because the conversion admittance is taken at 30 GHz in only.
+
+Impedance at fd_out and at the cascode base
+-------------------------------------------
+
+The oneport bench drives a 1 A AC current into fd_out and into the doubler's
+cascode base (cas_fd) of the whole circuit at its quiescent point, in each
+range, from DC to 200 GHz. An oscillation can only start where the node's
+total susceptance is zero and its conductance negative (the one-port condition
+of Microwave Engineering, fourth edition, section 13.2, in admittance form).
+The impedance is real there with the sign of the conductance, so the two rows
+take the smallest real part of the impedance wherever its imaginary part is
+zero or changes sign (DC included) and require it to be positive. On the
+extraction fd_out reads 5.8 ohm at tt, ss_hot, ff_hot and xfss_24_hot (the
+trap's series resonance, with the tank at 98 to 114 ohm), and cas_fd,
+capacitive over the whole band, reads its DC resistance of 2.0 to 2.5 kohm.
+The check cannot see a pole of the impedance in the right half-plane that
+comes with a zero there.
+
+Peak current of a doubler unit
+------------------------------
+
+The unit bench runs the drive bench's timeline with each pair side's
+collectors joined to the common node through a 0 V source in the extracted
+netlist, and divides each side's peak terminal current by its eight units
+(equal in the capacitance-only extraction, with no mismatch or wiring
+resistance). The limit is the 3 mA up to which the kit's npn13G2 model card
+states its model valid for Nx = 1. In the high range one unit peaks at 2.52 mA
+at tt, 2.01 mA at ss_hot, 2.98 mA at ff_cold, 3.12 mA at ff_hot and 3.40 mA at
+xfss_24_hot (the low range at most 1.75 mA), so the row stays pending. The
+bench keeps the drive bench's 0.8 ps step for its CPU time, and that step
+reads low at the fast corners, because the gear integration damps the driver's
+harmonics: ff_cold reads 3.15 mA at 0.15 ps and ff_hot 3.19 mA at 0.25 ps
+(reltol 1e-4).

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CROSSING_BENCHES := stability stability_strap dcop drive band chain
+CROSSING_BENCHES := stability stability_strap dcop drive band chain oneport unit
 CROSSINGS := $(shell sed -n 's/^name = "\(x[a-z]*_[0-9]*_[a-z]*\)"/\1/p' crossings/lodoubler.toml | paste -sd, -)
 JOBS ?= $(shell nproc)
 

@@ -717,3 +717,28 @@ bench keeps the drive bench's 0.8 ps step for its CPU time, and that step
 reads low at the fast corners, because the gear integration damps the driver's
 harmonics: ff_cold reads 3.15 mA at 0.15 ps and ff_hot 3.19 mA at 0.25 ps
 (reltol 1e-4).
+
+Doubler cascode level between two Vce limits
+--------------------------------------------
+
+At DC the doubler's pair and its cascode share the supply. fd_out sits at vcc
+through T3, and the common node cn sits one cascode Vbe below vcas_fd, 0.76 V
+at tt with the quiescent 0.19 mA. With k the ratio of the vcas_fd divider,
+the pair sees k vcc less that Vbe and the cascode the rest of the supply. At
+2.6 V and tt both read 1.30 V on the extracted core (dcop with ``signoff
+sim``), so k can move from its 0.79 to about 0.71 or 0.87 before one of them
+passes 1.5 V. The Vbe falls at 85 C, which narrows the upper side, and rises
+at -20 C, which narrows the lower side.
+
+A factor of two on either resistor of that divider leaves the window, so the
+vce_max row catches such a slip. The planted fault cascode_bias draws xrtf
+at half its width, which doubles its resistance (k of 0.66), and reads
+1.65 V on the cascode at tt and 1.58 to 1.71 V over the five corners, on the
+extracted core of the patched copy. Half the resistance in xrtf instead
+(k of 0.88) reads 1.54 V on the pair at tt, in a single run on an edited
+extraction. The driver's divider has no such window, because the
+driver pair's Vce is k vcc less vb_da and stays near 1.1 V even with vcas_da
+at vcc. Only a lower vcas_da, which adds to the driver cascode's Vce, can
+fail the row. Half the bottom resistor of that divider reads 1.46 V at tt
+(a single run on an edited extraction, the other corners not run), which the
+row does not catch there.

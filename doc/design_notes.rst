@@ -742,3 +742,52 @@ at vcc. Only a lower vcas_da, which adds to the driver cascode's Vce, can
 fail the row. Half the bottom resistor of that divider reads 1.46 V at tt
 (a single run on an edited extraction, the other corners not run), which the
 row does not catch there.
+
+Transient step at the fast corners
+----------------------------------
+
+The chain bench integrates with gear at a 0.5 ps step, which the spur search
+needs and which CI can afford for 25 runs. At ff_cold that step damps the
+driver's harmonics, so the doubler reads low. Four one-off runs of the chain
+bench at ff_cold on the extraction gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method and step
+     - pout_high
+     - pout_low
+     - idbl_low
+     - spur
+   * - gear, 0.5 ps (CI)
+     - 7.07 dBm
+     - 2.12 dBm
+     - 5.07 mA
+     - -63.4 dBm
+   * - gear, 0.25 ps
+     - 7.27 dBm
+     - 2.86 dBm
+     - 5.38 mA
+     - -63.4 dBm
+   * - gear, 0.125 ps
+     - 7.34 dBm
+     - 3.03 dBm
+     - 5.46 mA
+     - -67.6 dBm
+   * - trap, 0.5 ps
+     - 7.24 dBm
+     - 2.87 dBm
+     - 5.39 mA
+     - -52.1 dBm
+
+Gear converges at second order, so the 0.5 ps figures of the low range at
+ff_cold lie about 1 dB under the converged output power and 8 % under the
+converged doubler current. The trapezoidal rule reaches the 0.25 ps figures at
+0.5 ps but adds a numerical line at -52 dBm, which would mask the spur row, so
+gear at 0.5 ps is kept. The bias makes the rows with a lower limit
+(pout_high, pout_low, band_pout_min, function) read on the safe side at the
+fast corners, while rows with an upper limit that grow with the doubler's
+current (unit_peak, and the doubler current rows, which are judged at tt
+only) read low there. The unit bench's own step study at ff_cold (2.98 mA at
+0.8 ps, 3.15 mA at 0.15 ps) agrees. A halved step for the whole chain would
+cost about 50 more CPU-minutes than the CI budget allows.

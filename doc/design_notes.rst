@@ -739,9 +739,9 @@ extracted core of the patched copy. Half the resistance in xrtf instead
 extraction. The driver's divider has no such window, because the
 driver pair's Vce is k vcc less vb_da and stays near 1.1 V even with vcas_da
 at vcc. Only a lower vcas_da, which adds to the driver cascode's Vce, can
-fail the row. Half the bottom resistor of that divider reads 1.46 V at tt
-(a single run on an edited extraction, the other corners not run), which the
-row does not catch there.
+fail the row. Half the bottom resistor of that divider reads 1.46 V on the
+driver cascode at tt and 1.52 V at ss_cold (dcop at the five corners on an
+edited extraction), so the row catches it at ss_cold alone.
 
 Transient step at the fast corners
 ----------------------------------

@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 # at most four signoff jobs: eight ngspice runs on eight cores cost about 15 % more CPU each
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
-.PHONY: all chain crossings layout layout-png datasheet-plots datasheet test pytest signoff deps clean
+.PHONY: all chain crossings layout density layout-png datasheet-plots datasheet test pytest signoff deps clean
 
 all: test
 
@@ -24,6 +24,10 @@ build/layout/core.gds: layout/core.tcl layout/draw.tcl layout/driver.tcl layout/
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	$(PYTHON) layout/fix_gds.py build/layout/core_raw.gds $@
+
+# DC current of the core's main paths (layout/current_paths.txt) against the kit's limits
+density: build/layout/core.gds
+	$(PYTHON) layout/density.py build/layout/core.gds layout/current_paths.txt
 
 # the layout picture of the README, committed
 layout-png: build/layout/core.gds
@@ -58,7 +62,7 @@ pytest:
 signoff:
 	@set -e; for config in $(SIGNOFF_CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 
-test: layout pytest signoff
+test: layout density pytest signoff
 
 clean:
 	rm -rf build

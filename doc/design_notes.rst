@@ -684,3 +684,63 @@ transistors fall by 0.5 dB. The held run now measures the Norton current at
 28.5, 30 and 32 GHz in, and the core's susceptance at fd_out scales with
 frequency. At 64 GHz out the model still reads up to 1.3 dB above the band
 bench (ss_hot), because the conversion admittance is taken at 30 GHz in only.
+
+Current density of the drawn core
+---------------------------------
+
+``make density`` checks the drawn core's main DC paths against the average
+DC limits of the kit's technology LEF (DCCURRENTDENSITY AVERAGE):
+
+==================  ================
+Layer               Limit
+==================  ================
+Metal1              1 mA/um
+Metal2 to Metal5    2 mA/um
+TopMetal1           15 mA/um
+TopMetal2           16 mA/um
+Via1 to Via4        0.4 mA per cut
+TopVia1             1.4 mA per cut
+TopVia2             10 mA per cut
+==================  ================
+
+layout/current_paths.txt lists each path with its current, the figure it
+comes from, and its cross-sections: cut lines across the path at its
+narrowest point on each metal, whose crossed widths are added, and via boxes
+where the current changes layer, whose cuts are counted. layout/density.py
+flattens the GDS, extracts the metal nets with their labels and counts only
+the path's own net, so a cut line that crosses another net, ends inside its
+own conductor or crosses nothing fails the check, as does a missing layer.
+Currents are the largest bench figure with 15 % added: the doubler's
+11.52 mA (xfss_24_hot, ``make crossings`` on the extracted core), the
+driver's 8.81 mA through T2 (chain, ff_hot) and the core's own vcc current
+of 2.94 mA (dcop, ff_hot). Branches that no bench prints take their typical
+values times 1.34, the ratio of that vcc current to the 2.2 mA that the bias
+cell and the collector resistors draw at tt.
+Ground is taken to leave at the gnd port and vcc to enter at the vcc port.
+The devices' own terminals and the generators' resistor heads are not
+checked, and the doubler's cn band assumes that its pair and cascode units
+share the current evenly.
+
+The doubler, sized by hand, passes. Its tightest path is the fd_out column
+(6.8 um of metal 3 for 13.2 mA, margin 1.03). The driver, the bias cell and
+the supply rails were not sized for current, and 26 of the 43 paths
+miss, the worst by more than ten times:
+
+=========================  =======  ==========================  =======
+Path                       Current  Narrowest section           Margin
+=========================  =======  ==========================  =======
+driver ground taps         11.4 mA  one via3 cut a side         0.07
+driver collector tracks    5.7 mA   0.5 um of metal 1           0.09
+driver tail column taps    11.4 mA  two via2 cuts a side        0.14
+vcc feed to the bias cell  2.2 mA   one via3 cut                0.18
+fixed tail resistor lead   8.3 mA   two via2 cuts a side        0.19
+gnd port and left rail     26.9 mA  3 um of metal 5             0.22
+driver pair tail band      5.7 mA   0.7 um of metal 2           0.25
+vcc port                   3.4 mA   0.8 um of metal 4           0.47
+bias tail reference        0.65 mA  one via2 cut                0.62
+bias mirror supply band    2.2 mA   1.0 um of metal 3           0.91
+=========================  =======  ==========================  =======
+
+The layout is unchanged, and the pending list carries the misses until the
+layout is redrawn. Note that a capacitance-only extraction also leaves out the
+resistance of these cuts, which is largest in the driver's ground taps.

@@ -829,9 +829,9 @@ checked, and the doubler's cn band assumes that its pair and cascode units
 share the current evenly.
 
 The doubler, sized by hand, passes. Its tightest path is the fd_out column
-(6.8 um of metal 3 for 13.2 mA, margin 1.03). The driver, the bias cell and
-the supply rails were not sized for current, and 26 of the 43 paths
-miss, the worst by more than ten times:
+(6.8 um of metal 3 for 13.2 mA, margin 1.03). The driver and the supply
+rails were not sized for current, and 22 of the 43 paths miss, the worst by
+more than ten times:
 
 =========================  =======  ==========================  =======
 Path                       Current  Narrowest section           Margin
@@ -844,11 +844,31 @@ fixed tail resistor lead   8.3 mA   two via2 cuts a side        0.19
 gnd port and left rail     26.9 mA  3 um of metal 5             0.22
 driver pair tail band      5.7 mA   0.7 um of metal 2           0.25
 vcc port                   3.4 mA   0.8 um of metal 4           0.47
-bias tail reference        0.65 mA  one via2 cut                0.62
-bias mirror supply band    2.2 mA   1.0 um of metal 3           0.91
 =========================  =======  ==========================  =======
 
-The layout is unchanged, and the pending list carries each miss as a row
+The bias cell has been redrawn for current. A 2 um metal 4 band runs over its
+metal 3 vcc band from strap to strap, with 15 via3 cuts at each strap and one
+on every source of the mirror row, because the metal 3 band through the row is
+only 0.5 um wide between the drain rails. The tail reference has a 0.77 um
+collector rail with six via2 cuts to its column, and its resistor reaches the
+ground strap, widened to 1.2 um of metal 2, through four via2 cuts at its head,
+a 1 um metal 3 lead and six cuts at the strap. The mirror's cut line now lies
+beside the row, where the metal 3 narrows to 0.5 um, and not 12 um further
+out, so its margin before the redraw reads 0.45 rather than 0.91:
+
+=========================  =======  ==============================  ======  =====
+Path                       Current  Narrowest section now           Before  Now
+=========================  =======  ==============================  ======  =====
+bias mirror supply band    2.2 mA   0.5 um of metal 3, 2 um of      0.45    2.27
+                                    metal 4
+bias tail reference        0.65 mA  0.5 um of metal 3               0.62    1.54
+bias divider feed          1.1 mA   0.5 um of metal 3, 2 um of      0.91    4.55
+                                    metal 4
+tail reference ground      0.65 mA  four via2 cuts                  0.62    2.46
+=========================  =======  ==============================  ======  =====
+
+The bias cell's vcc feed and ground taps are core-level wiring and still miss
+(margins 0.18 and 0.35). The pending list carries each miss as a row
 current_density_PATH until the layout is redrawn. ``make density`` reports a
 listed miss as open and fails on a miss without a row, and on a row whose path
 now holds. Note that a capacitance-only extraction also leaves out the

@@ -95,13 +95,13 @@ proc draw_bias {} {
     drc off
 
     # supply straps
-    draw::rect m3 -44.5 2.0 -43.0 79.5
-    draw::rect m3 43.0 2.0 46.0 79.5
+    draw::rect m3 -44.5 1.4 -43.0 79.5
+    draw::rect m3 43.0 1.4 46.0 79.5
     draw::rect m3 -42.5 3.5 -41.0 79.5
     draw::rect m3 41.0 3.5 42.5 79.5
-    draw::rect m2 -44.5 2.0 44.5 2.6
-    draw::cut via2 -43.75 2.3 1.2 0.5
-    draw::cut via2 43.75 2.3 1.2 0.5
+    draw::rect m2 -44.5 1.4 44.5 2.6
+    draw::cut via2 -43.75 2.0 1.1 1.1
+    draw::cut via2 43.75 2.0 1.1 1.1
 
     # range pulldown
     # long rhigh runs as 20 um segments in series, which lvs sums
@@ -140,10 +140,16 @@ proc draw_bias {} {
     foreach y {13.18 10.82 6.7} { draw::cut via2 -2.9 $y }
     draw::cut via2 -2.9 5.3
     draw::rect m3 -3.15 1.0 -2.65 5.45
-    draw::cut via2 6.0 16.515
-    draw::rect m3 5.75 2.0 6.25 16.7
-    draw::cut via2 6.0 2.3
     bias::via_stack 0.0 9.12
+
+    # tail reference leads
+    draw::rect m2 -3.2 13.03 2.5 13.8
+    draw::rect m3 -3.15 13.03 -2.0 13.8
+    draw::cut via2 -2.575 13.415 1.05 0.67
+    draw::cut via2 6.0 16.515 1.8 0.37
+    draw::rect m3 5.5 1.7 6.5 16.7
+    draw::rect m3 5.45 1.7 6.55 2.6
+    draw::cut via2 6.0 2.15 1.1 0.8
 
     draw::device cap_cmim xcnt -15.0 15.0 w 12 l 12
     bias::cap_top -15.0 15.0 12 e
@@ -284,6 +290,15 @@ proc draw_bias {} {
         draw::cut via2 [expr {-6.6 + 0.88 * $region}] 54.85
     }
     foreach x {-7.11 7.11} { bias::via_stack $x 53.85 }
+
+    # vcc band on metal4
+    # the metal3 band through the row is 0.5 um between the drain rails, so
+    # a metal4 band over it feeds the dividers and drops onto each source
+    draw::rect m4 -42.5 53.0 42.5 55.0
+    foreach x {-41.75 41.75} { draw::cut via3 $x 54.0 1.4 1.9 }
+    foreach region {1 3 5 7 9 11 13} {
+        draw::cut via3 [expr {-6.6 + 0.88 * $region}] 53.85
+    }
 
     # gate straps
     # no gate vias from the generator: its metal2 gate pads fall under the

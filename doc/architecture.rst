@@ -179,15 +179,15 @@ doubler bypass     xrffd, cbfd and xrdfd above the doubler beside the cascode
 
 Blocks wire in metal 1 to metal 3, with the doubler's ground strip and output
 bus up to metal 5 and the MIM capacitors between metal 5 and top metal 1. The
-core joins the blocks on metal 3 and metal 4 and runs ground on metal 5 rails
-at both edges. Ports sit at the edge where their coil network sits: da_in_p,
-da_in_n and vb_da at the bottom (T1), da_out_p and da_out_n at the left and
-right beside the driver and fd_in_p and fd_in_n beside the doubler (T2), fd_out
-at the top (output network), and vcc, gnd, iref, range and vb_fd at the left.
-``make layout`` writes build/layout/core.gds, adds the EXTBlock and nSD layers
-that Magic leaves out for rppd and rhigh, extracts the core (capacitance only)
-and merges the MOS fingers of the extraction into one device each, which every
-bench then simulates.
+core joins the blocks on metal 3 and metal 4 and runs ground on rails of metal
+5 and top metal 1 at both edges. Ports sit at the edge where their coil network
+sits: da_in_p, da_in_n and vb_da at the bottom (T1), da_out_p and da_out_n at
+the left and right beside the driver and fd_in_p and fd_in_n beside the doubler
+(T2), fd_out at the top (output network), and vcc, gnd, iref, range and vb_fd
+at the left. ``make layout`` writes build/layout/core.gds, adds the EXTBlock
+and nSD layers that Magic leaves out for rppd and rhigh, extracts the core
+(capacitance only) and merges the MOS fingers of the extraction into one device
+each, which every bench then simulates.
 
 Budgets
 -------

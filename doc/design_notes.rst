@@ -848,8 +848,32 @@ bias tail reference        0.65 mA  one via2 cut                0.62
 bias mirror supply band    2.2 mA   1.0 um of metal 3           0.91
 =========================  =======  ==========================  =======
 
-The layout is unchanged, and the pending list carries each miss as a row
-current_density_PATH until the layout is redrawn. ``make density`` reports a
-listed miss as open and fails on a miss without a row, and on a row whose path
-now holds. Note that a capacitance-only extraction also leaves out the
-resistance of these cuts, which is largest in the driver's ground taps.
+The core-level supply and ground were then redrawn in layout/core.tcl. Each
+edge rail has top metal 1 over its 3 um of metal 5, joined by top via 1 along
+its whole length, and the gnd port has a pin on both layers. The driver's
+ground taps are 5 um metal 4 plates with via3 and via4 arrays at their ends,
+and their metal 4 follows the driver's ground spine up to the fixed tail
+resistor's ground at 15 um. The vcc port and its track to the bias cell's
+strap are 3 um of metal 4, and the track meets the driver's vcc band through
+a via3 array along the band. The right band gets the same metal 4 and via3,
+so that da_out_p and da_out_n stay loaded alike. The six core-level paths of
+the supply and ground now hold:
+
+==================  =======  =======================================  ======  ====
+Path                Current  Narrowest section now                    Before  Now
+==================  =======  =======================================  ======  ====
+gnd_port            26.9 mA  3 um of metal 5 and 3 um of top metal 1  0.22    1.90
+gnd_left_rail_low   15.5 mA  21 top via 1 cuts at the doubler strip   0.39    1.90
+gnd_left_rail_high  13.2 mA  21 top via 1 cuts at the doubler strip   0.45    2.23
+gnd_driver_taps     11.4 mA  5 um of metal 4 a side                   0.07    1.75
+vcc_port            3.4 mA   3 um of metal 4                          0.47    1.76
+vcc_driver          1.2 mA   1 um of metal 4                          0.33    1.67
+==================  =======  =======================================  ======  ====
+
+The bias cell's own supply and ground taps (vcc_bias and gnd_bias_taps) are
+also drawn at the core level, but their single via3 cuts land on the bias
+cell's straps and still miss. The pending list carries each remaining miss as
+a row current_density_PATH until the layout is redrawn. ``make density``
+reports a listed miss as open and fails on a miss without a row, and on a row
+whose path now holds. Note that a capacitance-only extraction also leaves out
+the resistance of these paths.

@@ -130,16 +130,31 @@ proc draw_core {} {
     core::pad -32.0 [expr {$ybottom - 3.7}] [expr {$ybottom - 5.5}]
     core::track [expr {$ybottom - 5.5}] -50.5 -32.0
 
-    # ground: metal5 rails at both edges, the doubler's strip, taps to the blocks' straps
+    # ground: rails at both edges, the doubler's strip, taps to the blocks' straps
     set gnd_top [expr {$ybottom - 4.5}]
-    draw::rect m5 [expr {-$edge}] 0 [expr {-$edge + 3.0}] $gnd_top
-    draw::rect m5 [expr {$edge - 3.0}] 0 $edge [expr {$doubler_y + 5.25}]
     draw::rect m5 [expr {-$edge}] $doubler_y $edge [expr {$doubler_y + 5.25}]
     core::cut via4 -50.5 [expr {$ybottom - 5.5}]
-    foreach side {-1 1} {
-        core::track 10.0 [expr {$side * 17.5}] [expr {$side * 50.5}]
-        core::cut via3 [expr {$side * 17.5}] 10.0 0.6 0.6
-        core::cut via4 [expr {$side * 50.5}] 10.0
+    foreach side {-1 1} railtop [list $gnd_top [expr {$doubler_y + 5.25}]] {
+        # rail: metal5 under topmetal1, topvia1 all along
+        set inner [expr {$side * ($edge - 3.0)}]
+        set outer [expr {$side * $edge}]
+        set x1 [expr {min($inner, $outer)}]
+        set x2 [expr {max($inner, $outer)}]
+        foreach layer {m5 m6} { draw::rect $layer $x1 0 $x2 $railtop }
+        draw::rect via5 [expr {$x1 + 0.32}] 0.32 [expr {$x2 - 0.32}] [expr {$railtop - 0.32}]
+
+        # driver tap
+        set spine [expr {$side * 16.5}]
+        draw::rect m4 [expr {min($spine, $outer)}] 7.5 [expr {max($spine, $outer)}] 12.5
+        draw::rect via4 [expr {$x1 + 0.06}] 7.56 [expr {$x2 - 0.06}] 12.44
+
+        # metal4 and via3 follow the spine up to the fixed tail resistor's ground at 15 um,
+        # whose 4 mA a side would otherwise load the spine's 2 um of metal3
+        set x1 [expr {min($spine, $side * 18.5)}]
+        set x2 [expr {max($spine, $side * 18.5)}]
+        draw::rect m4 $x1 1.4 $x2 16.0
+        draw::rect via3 [expr {$x1 + 0.06}] 1.46 [expr {$x2 - 0.06}] 15.94
+
         set ytap [expr {$bias_y + 40.0}]
         core::track $ytap [expr {$side * 43.75}] [expr {$side * 50.5}]
         core::cut via3 [expr {$side * 43.75}] $ytap 0.6 0.6
@@ -147,14 +162,23 @@ proc draw_core {} {
     }
 
     # supply: the driver's and the bias cell's straps joined on the left
-    core::track 58.1 [expr {0.5 - $edge}] -14.0
-    core::cut via3 -14.0 58.1 0.6 0.6
+    draw::rect m4 [expr {-$edge}] 57.7 -40.8 60.7
+    draw::rect m4 -41.0 57.7 -22.0 58.7
     draw::rect m4 -42.2 57.7 -41.3 75.0
     core::cut via3 -41.75 74.5 0.6 0.6
 
+    # the driver's right vcc band gets the same metal4 and via3 as the left, so that
+    # da_out_p and da_out_n see the same metal above them
+    foreach x {-22.0 6.0} {
+        draw::rect m4 $x 57.53 [expr {$x + 16.0}] 58.73
+        draw::rect via3 [expr {$x + 0.06}] 57.73 [expr {$x + 15.94}] 58.53
+    }
+
     # core ports
-    core::pin vcc m4 [expr {-$edge}] 57.7 [expr {-$edge + 1.0}] 58.5
-    core::pin gnd m5 [expr {-$edge}] 0 [expr {-$edge + 3.0}] 3.0
+    core::pin vcc m4 [expr {-$edge}] 57.7 [expr {-$edge + 1.0}] 60.7
+    foreach layer {m5 m6} {
+        core::pin gnd $layer [expr {-$edge}] 0 [expr {-$edge + 3.0}] 5.0
+    }
     core::pin da_in_p m3 -24.6 0 -23.4 1.2
     core::pin da_in_n m3 23.4 0 24.6 1.2
     core::pin vb_da m3 -0.5 0 0.5 1.2

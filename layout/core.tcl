@@ -157,15 +157,22 @@ proc draw_core {} {
 
         set ytap [expr {$bias_y + 40.0}]
         core::track $ytap [expr {$side * 43.75}] [expr {$side * 50.5}]
-        core::cut via3 [expr {$side * 43.75}] $ytap 0.6 0.6
+
+        # the bias cell's ground strap takes a via3 array from a 4 um plate
+        set x1 [expr {min($side * 43.0, $side * 46.0)}]
+        set x2 [expr {max($side * 43.0, $side * 46.0)}]
+        draw::rect m4 $x1 [expr {$ytap - 2.0}] $x2 [expr {$ytap + 2.0}]
+        set x1 [expr {min($side * 43.1, $side * 44.4)}]
+        set x2 [expr {max($side * 43.1, $side * 44.4)}]
+        draw::rect via3 $x1 [expr {$ytap - 1.9}] $x2 [expr {$ytap + 1.9}]
         core::cut via4 [expr {$side * 50.5}] $ytap
     }
 
     # supply: the driver's and the bias cell's straps joined on the left
     draw::rect m4 [expr {-$edge}] 57.7 -40.8 60.7
     draw::rect m4 -41.0 57.7 -22.0 58.7
-    draw::rect m4 -42.2 57.7 -41.3 75.0
-    core::cut via3 -41.75 74.5 0.6 0.6
+    draw::rect m4 -42.5 57.7 -41.0 76.0
+    draw::rect via3 -42.4 72.0 -41.1 75.9
 
     # the driver's right vcc band gets the same metal4 and via3 as the left, so that
     # da_out_p and da_out_n see the same metal above them

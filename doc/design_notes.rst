@@ -853,3 +853,15 @@ current_density_PATH until the layout is redrawn. ``make density`` reports a
 listed miss as open and fails on a miss without a row, and on a row whose path
 now holds. Note that a capacitance-only extraction also leaves out the
 resistance of these cuts, which is largest in the driver's ground taps.
+
+In the driver, the pair collector bars are lengthened to take five via1 cuts
+with 0.9 um risers above them, and the fixed tail resistor's ground side runs
+on metal 2 and metal 3 into ground spines widened to 4 um, so drv_ce_p and
+drv_ce_n hold with a margin of 1.27 and drv_tail_fixed_gnd with 1.93, with the
+chain at tt and the stability bench at ff_cold on the extracted core
+unchanged. A redraw that also carried the output collectors on metal 3 to
+metal 5 buses and the tail current on a metal 4 band and column met every
+driver path, but it doubled the capacitance of da_out and of the tail node and
+brought Rollett K at ff_cold down to 0.52. The collector, cascode and tail
+paths therefore stay pending until a route with less capacitance on these
+nodes is drawn.

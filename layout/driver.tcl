@@ -109,6 +109,13 @@ proc ::driver::barvia {x y} {
     rect via1 [expr {$x - 0.4}] [expr {$y + 0.02}] [expr {$x + 0.4}] [expr {$y + 0.22}]
 }
 
+# pair collector bar lengthened for five via1 cuts
+proc ::driver::collectorvia {x y} {
+    rect m1 [expr {$x - 1.1}] $y [expr {$x + 1.1}] [expr {$y + 0.24}]
+    rect m2 [expr {$x - 1.1}] [expr {$y + 0.02}] [expr {$x + 1.1}] [expr {$y + 0.34}]
+    rect via1 [expr {$x - 1.02}] [expr {$y + 0.02}] [expr {$x + 1.02}] [expr {$y + 0.22}]
+}
+
 proc draw_driver {} {
     namespace upvar ::driver pitch pitch row row kinds kinds
     load driver
@@ -178,10 +185,10 @@ proc draw_driver {} {
         }
 
         ::driver::barvia $x [expr {$ypair - 1.26}]
-        ::driver::barvia $x [expr {$ypair + 1.01}]
+        ::driver::collectorvia $x [expr {$ypair + 1.01}]
         ::driver::barvia $x [expr {$ycasc + 1.01}]
         ::driver::rect m2 [expr {$x - 0.4}] [lindex $track(in) 0] [expr {$x + 0.4}] [expr {$ypair - 1.04}]
-        ::driver::rect m2 [expr {$x - 0.4}] [expr {$ypair + 1.03}] [expr {$x + 0.4}] [expr {$ycasc - 0.6}]
+        ::driver::rect m2 [expr {$x - 0.45}] [expr {$ypair + 1.03}] [expr {$x + 0.45}] [expr {$ycasc - 0.6}]
         ::driver::rect m2 [expr {$x - 0.4}] [expr {$ycasc + 1.03}] [expr {$x + 0.4}] [lindex $track(out) 1]
         foreach net {in ce out} {
             lassign $track($net) y1 y2
@@ -256,6 +263,12 @@ proc draw_driver {} {
     foreach side {-1 1} {
         ::driver::stack 2 3 [expr {$side * 4.6}] [expr {$yrtf + 0.65}] [expr {$side * 5.6}] [expr {$yrtf + 1.02}]
         ::driver::stack 2 3 [expr {$side * 1.0}] [expr {$yrts + 0.72}] [expr {$side * 2.0}] [expr {$yrts + 1.09}]
+    }
+
+    # ground from the fixed tail resistor on metal2 and metal3 to wide spines
+    foreach side {-1 1} {
+        ::driver::stack 2 3 [expr {$side * 8.0}] [expr {$yrts + 0.64}] [expr {$side * 18.5}] [expr {$yrtf - 0.45}]
+        ::driver::rect m3 [expr {$side * 14.5}] [expr {$yswitch - 4.9}] [expr {$side * 18.5}] [expr {$yrtf - 0.45}]
     }
 
     # switch drains, sources and gate

@@ -37,3 +37,11 @@ def test_missing_row_or_garbled_table_fails(tmp_path):
     values.write_text("a,b\n1,2\n")
     with pytest.raises(ValueError):
         results.table(str(config), str(values))
+
+
+def test_markdown_rows_follow_the_table(tmp_path):
+    config = tmp_path / "small.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 20\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,ss,19,dB,x\ngain,tt,25,dB,x\n")
+    assert results.markdown(str(config), str(values))[-1] == "| gain | at least 20 dB | 25 | 19 | ss | missed |"

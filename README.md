@@ -34,9 +34,10 @@ driver at the input edge (bottom), the bias cell in the middle and the doubler
 at the output edge (top), mirror-symmetric about the vertical axis. Both pairs
 are interleaved in a common-centroid order whose p and n wiring are mirror
 images. `make layout` builds build/layout/core.gds and its extraction, which
-every bench simulates; signoff/core.toml holds DRC, LVS and the core's own
-Vce row. The picture is made from the GDS by `make layout-png`
-(layout/png.py).
+every bench simulates; signoff/core.toml holds DRC, LVS, the core's own
+Vce row and the planted layout fault. `make density` holds the main DC paths
+to the kit's current limits (layout/current_paths.txt). The picture is made
+from the GDS by `make layout-png` (layout/png.py).
 
 ![layout of the core](doc/layout.png)
 
@@ -44,66 +45,87 @@ Vce row. The picture is made from the GDS by `make layout-png`
 
 Every figure below is from the extracted core (capacitance only, MOS fingers
 merged) inside the coil networks, made by `signoff run` in a `.ci/run` of
-commit ec1503f in a fresh clone. Worst is the worst of the five locked
-corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) or of the mismatch samples.
-The rejection rows are the worst of 20 fixed-seed mismatch samples at tt and
-of 28.5, 30 and 32 GHz in. Rows named after the locked limits are the
-specification's, the others are the project's own. The strap rows repeat a
-bench with 25 pH on both cascode base straps, put into the extracted netlist,
-because no extraction gives inductance.
+commit 86e16ee in a fresh clone; the tables were written from that run's
+values by doc/results.py. Worst is the worst of the five locked corners (tt,
+ss_cold, ss_hot, ff_cold, ff_hot) or of the 20 fixed-seed mismatch samples
+at tt. The rejection rows are also the worst of 28.5, 30 and 32 GHz in. Rows
+named after the locked limits are the specification's, the others are the
+project's own. The strap rows repeat a bench with 25 pH on both cascode base
+straps, put into the extracted netlist, because no extraction gives
+inductance. The model rows compare the Python model (model/) with the model
+bench's own chain run at the same corner. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) has the main curves.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| pout_high | at least -4 dBm | 5.26 | 1.98 | ss_hot | met |
-| pout_low | at least -12 dBm | -1.39 | -4.22 | ss_hot | met |
-| rejection_high | at least 25 dBc | | 42.6 | tt, sample 6 | met |
-| rejection_low | at least 25 dBc | | 41.9 | tt, sample 6 | met |
-| rejection_high_stretch | at least 35 dBc | | 42.6 | tt, sample 6 | met (stretch) |
-| rejection_low_stretch | at least 35 dBc | | 41.9 | tt, sample 6 | met (stretch) |
-| flatness | at most 3 dB | 0.63 | 1.62 | ss_hot | met |
-| band_pout_min | at least -4 dBm | 4.66 | 0.59 | ss_hot | met |
-| pdc_high | at most 50 mW | 45.9 | 45.9 | tt | met |
-| rollett_k | at least 1 | 2.28 | 1.66 | ff_cold | met |
-| edwards_mu | at least 1 | 1.22 | 1.16 | ff_cold | met |
-| model_error | at most 1 dB | 0.27 | 0.75 | ss_hot | met in the model bench alone (`signoff sim`, commit 9358b13), not yet in a full run |
-| vce_max (2.6 V) | at most 1.5 V | 1.30 | 1.36 | ff_hot | met |
-| function_tt | at least -4 dBm | 5.23 | 5.23 | tt | met |
-| function | at least -4 dBm | 5.23 | 1.90 | ss_hot | met |
-| quiet | at most -60 dBm | -181 | -173 | ff_cold | met |
-| drive_vce (2.6 V) | at most 1.5 V | 1.32 | 1.38 | ss_cold | met |
-| noref_vce (2.6 V) | at most 1.5 V | 1.34 | 1.41 | ss_hot | met |
-| range_open | at most 2 % | 0.14 | 0.17 | ff_cold | met |
-| driver_current_high | at most 10 mA | 7.40 | 8.81 | ff_hot | met |
-| driver_current_low | at most 8 mA | 5.35 | 6.43 | ff_hot | met |
-| doubler_current_high | at most 6.5 mA | 8.60 | 8.60 | tt | open, out of reach |
-| doubler_current_low | at most 4 mA | 4.43 | 4.43 | tt | open, out of reach |
-| spur | at most -50 dBm | -73.9 | -59.0 | ff_hot | met |
-| kick_decay | at least 20 dB | 49.8 | 48.4 | ss_hot | met |
-| chain_drift, band_drift, powerup_drift | at most 0.1 dB | 0.009 | 0.017 | ff_hot | met |
-| strap_spur | at most -50 dBm | -72.7 | -59.1 | ff_cold | met |
-| strap_rollett_k | at least 1 | 2.28 | 1.66 | ff_cold | met |
-| strap_edwards_mu | at least 1 | 1.22 | 1.16 | ff_cold | met |
+| pout_high | at least -4 dBm | 5.285 | 2.018 | ss_hot | met |
+| pout_low | at least -12 dBm | -1.354 | -4.138 | ss_hot | met |
+| rejection_high | at least 25 dBc |  | 42.58 | tt sample 6 | met |
+| rejection_low | at least 25 dBc |  | 41.82 | tt sample 6 | met |
+| flatness | at most 3 dB | 0.6072 | 1.62 | ss_hot | met |
+| pdc_high | at most 50 mW | 46.04 | 46.04 | tt | met |
+| rollett_k | at least 1 | 2.264 | 1.642 | ff_cold | met |
+| model_error | at most 1 dB | 0.2727 | 0.7692 | ss_hot | met |
+| rejection_high_stretch | at least 35 dBc |  | 42.58 | tt sample 6 | met (stretch) |
+| rejection_low_stretch | at least 35 dBc |  | 41.82 | tt sample 6 | met (stretch) |
+| vce_max | at most 1.5 V | 1.297 | 1.362 | ff_hot vdd=2.6 | met |
+| function_tt | at least -4 dBm | 5.253 | 5.253 | tt | met |
+| function | at least -4 dBm | 5.253 | 1.941 | ss_hot | met |
+| edwards_mu | at least 1 | 1.222 | 1.156 | ff_cold | met |
+| quiet | at most -60 dBm | -181.1 | -173.1 | ff_cold | met |
+| drive_vce | at most 1.5 V | 1.323 | 1.383 | ss_cold vdd=2.6 | met |
+| noref_vce | at most 1.5 V | 1.344 | 1.411 | ss_hot vdd=2.6 | met |
+| range_open | at most 2 % | 0.1401 | 0.1662 | ff_cold | met |
+| driver_current_high | at most 10 mA | 7.403 | 8.807 | ff_hot | met |
+| driver_current_low | at most 8 mA | 5.351 | 6.426 | ff_hot | met |
+| doubler_current_high | at most 6.5 mA | 8.64 | 8.64 | tt | missed |
+| doubler_current_low | at most 4 mA | 4.458 | 4.458 | tt | missed |
+| spur | at most -50 dBm | -72.31 | -55.93 | ff_cold | met |
+| kick_decay | at least 20 dB | 49.83 | 48.37 | ss_hot | met |
+| band_pout_min | at least -4 dBm | 4.704 | 0.6223 | ss_hot | met |
+| chain_drift | at most 0.1 dB | 0.00889 | 0.02213 | ff_cold | met |
+| band_drift | at most 0.1 dB | 0.0001007 | 0.009906 | ss_hot | met |
+| powerup_drift | at most 0.1 dB | 0.007509 | 0.01039 | ff_cold | met |
+| strap_spur | at most -50 dBm | -67.06 | -61.93 | ff_cold | met |
+| strap_rollett_k | at least 1 | 2.262 | 1.64 | ff_cold | met |
+| strap_edwards_mu | at least 1 | 1.222 | 1.155 | ff_cold | met |
+| model_pout_high | at least -4 dBm | 5.558 | 2.787 | ss_hot | met |
+| model_pout_low | at least -12 dBm | -1.476 | -4.112 | ss_hot | met |
+| pout_high_mismatch | at least -4 dBm |  | 2.941 | tt sample 7 | met |
+| pout_low_mismatch | at least -12 dBm |  | -4.475 | tt sample 7 | met |
+| pdc_high_mismatch | at most 50 mW |  | 58.79 | tt sample 13 | missed (stretch) |
+| oneport_fd_out | at least 0 ohm | 5.803 | 5.794 | ss_hot | met |
+| oneport_cas_fd | at least 0 ohm | 2236 | 2016 | ff_cold | met |
+| unit_peak | at most 3 mA | 2.53 | 3.115 | ff_hot | missed |
 
 signoff/crossed.toml holds the two crossings where the first schematic
 failed, and signoff/core.toml the drawn core alone (DRC with no violation,
-LVS matching 74 devices and 13 ports, and the core's quiescent Vce), in the
-same run:
+LVS matching 74 devices and 13 ports, the core's quiescent Vce and the
+planted layout fault), in the same run:
 
-| Row | Limit | xfss_24_hot | xsff_24_hot | Status |
-|---|---|---|---|---|
-| crossed_pout_high | at least -4 dBm | 6.79 | 1.70 | met |
-| crossed_pout_low | at least -12 dBm | 1.33 | -4.52 | met |
-| crossed_driver_current_high | at most 10 mA | 7.90 | 8.01 | met |
-| crossed_driver_current_low | at most 8 mA | 5.73 | 5.97 | met |
-| crossed_spur | at most -50 dBm | -58.2 | -77.1 | met |
-| crossed_drift | at most 0.1 dB | 0.013 | 0.012 | met |
-| crossed_rollett_k, crossed_edwards_mu | at least 1 | 1.69, 1.16 | 3.77, 1.26 | met |
-| crossed_strap_rollett_k, crossed_strap_edwards_mu | at least 1 | 1.68, 1.16 | 3.77, 1.26 | met |
-| core_vce (2.6 V, core.toml) | at most 1.5 V | | 1.36 at ff_hot | met |
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| crossed_pout_high | at least -4 dBm |  | 1.734 | xsff_24_hot | met |
+| crossed_pout_low | at least -12 dBm |  | -4.458 | xsff_24_hot | met |
+| crossed_driver_current_high | at most 10 mA |  | 8.008 | xsff_24_hot | met |
+| crossed_driver_current_low | at most 8 mA |  | 5.971 | xsff_24_hot | met |
+| crossed_spur | at most -50 dBm |  | -58.63 | xfss_24_hot | met |
+| crossed_drift | at most 0.1 dB |  | 0.01337 | xfss_24_hot | met |
+| crossed_rollett_k | at least 1 |  | 1.667 | xfss_24_hot | met |
+| crossed_edwards_mu | at least 1 |  | 1.153 | xfss_24_hot | met |
+| crossed_strap_rollett_k | at least 1 |  | 1.665 | xfss_24_hot | met |
+| crossed_strap_edwards_mu | at least 1 |  | 1.153 | xfss_24_hot | met |
+| core_vce | at most 1.5 V | 1.297 | 1.362 | ff_hot vdd=2.6 | met |
 
-Rows marked open stand in [signoff/pending](signoff/pending) with their reason,
-together with every part that is not built yet (the model, the planted faults
-and the datasheet) and the findings still open.
+All three planted faults were caught in that run: a doubler cascode divider
+resistor drawn at half width (vce_max), the tail reference resistor drawn as
+rsil (model_pout_high) and an open nt join in the layout script (lvs).
+
+Rows marked missed stand in [signoff/pending](signoff/pending) with their
+reason. The doubler current rows are recorded as out of reach (doc/attempts).
+unit_peak misses at ff_hot. `make density` checks the core's main DC paths
+against the kit's current limits, and eleven driver paths still miss; each
+has its own pending row.
 
 ## Ports
 
@@ -137,10 +159,19 @@ missed, and the command fails only when the simulation could not run):
 
     make chain
 
-Tests, the command that CI runs (pytest on the measurement code, then
-`signoff run` on each configuration in signoff/):
+Tests, the command that CI runs (the layout, the current-density check,
+pytest on the measurement code and the model, then `signoff run` on each
+configuration in signoff/):
 
     make test
+
+The current-density check of the drawn core alone:
+
+    make density
+
+The datasheet's results table and curves, from a finished sign-off run:
+
+    make datasheet
 
 The blocks' shortest benches at the sixteen crossed corners (transistors
 against resistors and MIM, either supply and temperature), outside CI, with
@@ -172,20 +203,14 @@ first:
 
 ## Run time
 
-A whole `.ci/run` of commit ec1503f in a fresh clone with an empty HOME, on
-an 8-core machine with at most four signoff jobs, took 27 min 27 s of wall
-time and 97.8 CPU-minutes (97.1 user and 0.7 sys, measured with `time`;
-pytest 14 s, the spec check of signoff/lodoubler.toml 1464 s of wall time).
-The limit is 150 CPU-minutes. The extracted core costs more than the
-schematic (65.8 CPU-minutes for the schematic at commit f4589e3 on the same
-machine), mostly in its extra HBT units and wiring capacitance; merging the
-extraction's MOS fingers cut a chain run by about a quarter. The chain's 25
-runs (five corners and 20 mismatch samples) take about half of the time, each
-bound by the 0.5 ps step that the spur search needs. On a 2-core machine the
-run would take about 50 minutes, an estimate that was not run.
+A whole `.ci/run` of commit 86e16ee in a fresh clone with an empty HOME, on
+an 8-core machine with at most four signoff jobs and nothing else running,
+took 44 min 50 s of wall time and 147.7 CPU-minutes (146.6 user and 1.1 sys,
+measured with `time`). The limit is 150 CPU-minutes, so the margin is small.
+The chain's 25 runs take about a third of it, the model bench and its planted
+fault about a quarter (each runs the held block run and a chain run at the
+five corners), and quiet, powerup, strap and band most of the rest. On a
+2-core machine the run would take about 75 minutes, an estimate that was not
+run. The cheapest saving left is to take the unit bench's peak current from
+the drive bench's run, which has the same timeline.
 
-The model bench and the tail_ratio fault came later and have not been timed
-in a whole `.ci/run`. The model bench alone took 15.0 CPU-minutes at the five
-corners (`signoff sim` with five jobs at commit 9358b13), and the fault runs
-the same bench again on its patched copy, so the whole run is expected near
-130 CPU-minutes, which is not yet measured.

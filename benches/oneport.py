@@ -7,9 +7,8 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import run
+import command
 import spectrum
 import windows
 
@@ -129,7 +128,7 @@ def main():
     netlist = os.path.join(folder, "core_probe.spice")
     with open(netlist, "w") as handle:
         handle.write(expose(core, INNER, "core_probe"))
-    log = run.simulate("oneport", DECK, folder, ROOT, os.environ["SIGNOFF_HEADER"], netlist)
+    log = command.simulate("oneport", DECK, folder, ROOT, os.environ["SIGNOFF_HEADER"], netlist)
 
     # ngspice falls back to a transient operating point without an error, and the sweeps
     # would then rest on an unproven bias point, so such a run fails

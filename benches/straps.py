@@ -3,6 +3,10 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import command
+
 # strap from each joined cascode base row to its feed resistor or bypass: about 1 pH/um of
 # drawn length, never below 25 pH; Magic extracts no inductance, so it is inserted here
 STRAP_DA = 25e-12
@@ -14,15 +18,6 @@ CUTS = {
     "fd": [("rppd", ("vcas_fd", "cas_fd")), ("cap_cmim", ("cas_fd", "cdfd"))],
 }
 BASES = {"da": "cas_da", "fd": "cas_fd"}
-
-
-def device_nodes(line):
-    """Nodes and model of an X line of the extracted netlist, or None for any other line."""
-    tokens = line.split()
-    if not tokens or tokens[0][0] not in "xX":
-        return None
-    words = [token for token in tokens[1:] if "=" not in token]
-    return words[:-1], words[-1]
 
 
 def insert_straps(text, straps, name="core_strap"):
@@ -37,7 +32,7 @@ def insert_straps(text, straps, name="core_strap"):
         raise ValueError("no single .subckt core in the netlist")
     found = {}
     for index, line in enumerate(lines):
-        parsed = device_nodes(line)
+        parsed = command.device_nodes(line)
         if parsed is None:
             continue
         nodes, model = parsed
@@ -87,17 +82,11 @@ def main(bench, deck, post, post_arguments, straps=None):
     with open(os.path.join(folder, "core_strap.spice"), "w") as handle:
         handle.write(insert_straps(core, straps))
     root = os.getcwd()
-    with open(os.path.join(root, deck)) as handle:
-        body = handle.read().replace("$ROOT", root)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(body.splitlines()[0] + "\n")
-        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n")
-        handle.write(f".include {os.path.join(folder, 'core_strap.spice')}\n")
-        handle.write("\n".join(body.splitlines()[1:]) + "\n")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"{bench}: ngspice failed, see {folder}/run.log")
+    try:
+        command.simulate(bench, os.path.join(root, deck), folder, root, os.environ["SIGNOFF_HEADER"],
+                         os.path.join(folder, "core_strap.spice"))
+    except RuntimeError as error:
+        raise SystemExit(str(error)) from None
     figures = subprocess.run([sys.executable, os.path.join(root, post)] + post_arguments, cwd=root, capture_output=True, text=True)
     sys.stdout.write(figures.stdout)
     if figures.returncode != 0:

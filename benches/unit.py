@@ -1,14 +1,11 @@
 import os
 import sys
 
-import numpy as np
-
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(ROOT, "model"))
 
-import run
+import command
 import spectrum
 import windows
 
@@ -32,7 +29,7 @@ def unit_counts(text):
     """
     counts = {side: 0 for side in SIDES}
     for line in text.splitlines():
-        parsed = run.device_nodes(line)
+        parsed = command.device_nodes(line)
         if parsed is None:
             continue
         nodes, model = parsed
@@ -48,34 +45,13 @@ def unit_counts(text):
     return counts
 
 
-def peak(t, values, t_start, t_stop):
-    """Largest value in [t_start, t_stop], refined by the parabola through the largest sample and its neighbours."""
-    t = np.asarray(t, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
-        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is not inside the data")
-    inside = np.flatnonzero((t >= t_start) & (t <= t_stop))
-    if len(inside) < 3:
-        raise ValueError("fewer than three samples in the window")
-    index = inside[np.argmax(values[inside])]
-    if index == inside[0] or index == inside[-1]:
-        return float(values[index])
-
-    x = (t[index - 1:index + 2] - t[index]) / (t[index + 1] - t[index])
-    y = values[index - 1:index + 2]
-    a, b, c = np.polyfit(x, y, 2)
-    if a >= 0:
-        return float(values[index])
-    return float(max(c - b * b / (4 * a), values[index]))
-
-
 def analyse(path, counts):
     """Peak collector current of one unit (mA), per range and the largest, from the side currents in PATH."""
     t, currents = spectrum.read_wrdata(path, len(SIDES))
     peaks = {}
     for phase, start in PLAN.items():
         for side, values in zip(SIDES, currents):
-            peaks[(phase, side)] = 1e3 * peak(t, values, start, start + PERIODS / F0) / counts[side]
+            peaks[(phase, side)] = 1e3 * windows.peak(t, values, start, start + PERIODS / F0) / counts[side]
     for (phase, side), value in peaks.items():
         print(f"{phase} range, {side} side: {value:.3f} mA a unit at the peak, {value / IKF_MA:.2f} of IKF")
 
@@ -89,12 +65,12 @@ def analyse(path, counts):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        probed = run.split_pair_collectors(handle.read())
+        probed = command.split_pair_collectors(handle.read())
     counts = unit_counts(probed)
     netlist = os.path.join(folder, "core_probed.spice")
     with open(netlist, "w") as handle:
         handle.write(probed)
-    run.simulate("unit", DECK, folder, ROOT, os.environ["SIGNOFF_HEADER"], netlist)
+    command.simulate("unit", DECK, folder, ROOT, os.environ["SIGNOFF_HEADER"], netlist)
     windows.emit(analyse(os.path.join(folder, "unit.txt"), counts))
 
 

@@ -84,15 +84,30 @@ def vcb_vectors():
     return [f"v({collector})-v({base})" for collector, base in VCB_GROUPS.values()]
 
 
-def window_peak(t, values, f0, t_start, periods=PERIODS):
-    """Largest raw sample over whole periods from t_start."""
-    t_stop = t_start + periods / f0
-    if t_start < t[0] or t_stop > t[-1]:
+def peak(t, values, t_start, t_stop):
+    """Largest value in [t_start, t_stop], refined by the parabola through the largest sample and its neighbours."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
         raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is not inside the data")
-    inside = (t >= t_start) & (t <= t_stop)
-    if not inside.any():
-        raise ValueError("no sample inside the window")
-    return float(np.max(values[inside]))
+    inside = np.flatnonzero((t >= t_start) & (t <= t_stop))
+    if len(inside) < 3:
+        raise ValueError("fewer than three samples in the window")
+    index = inside[np.argmax(values[inside])]
+    if index == inside[0] or index == inside[-1]:
+        return float(values[index])
+
+    x = (t[index - 1:index + 2] - t[index]) / (t[index + 1] - t[index])
+    y = values[index - 1:index + 2]
+    a, b, c = np.polyfit(x, y, 2)
+    if a >= 0:
+        return float(values[index])
+    return float(max(c - b * b / (4 * a), values[index]))
+
+
+def window_peak(t, values, f0, t_start, periods=PERIODS):
+    """peak() over whole periods of f0 from t_start."""
+    return peak(t, values, t_start, t_start + periods / f0)
 
 
 def pair(t, vd, f0, t_first):

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import json
 import math
 import os
@@ -25,6 +24,10 @@ import phase_noise
 import sparams
 import spectrum
 import windows
+
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import results
 
 LIMITS = os.path.join(ROOT, "signoff", "lodoubler.limits.toml")
 RANGES = ("high", "low")
@@ -64,21 +67,11 @@ def number(text, label):
 
 
 def read_values(path):
-    """{(row, where): value} from a signoff values.csv. A garbled line or a repeated entry fails."""
-    values = {}
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if not header or header[:3] != ["row", "where", "value"]:
-            raise PlotError("spec/values.csv: header does not start with row,where,value")
-        for line, fields in enumerate(reader, start=2):
-            if len(fields) != len(header):
-                raise PlotError(f"spec/values.csv:{line}: {len(fields)} fields, expected {len(header)}")
-            key = (fields[0], fields[1])
-            if key in values:
-                raise PlotError(f"spec/values.csv:{line}: {key[0]} at {key[1]} appears twice")
-            values[key] = number(fields[2], f"spec/values.csv:{line}")
-    return values
+    """{(row, where): value} from a signoff values.csv, read by doc/results.py."""
+    try:
+        return results.read_values(path)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
 
 
 def value(values, row, where):

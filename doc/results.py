@@ -1,4 +1,5 @@
 import csv
+import math
 import os
 import sys
 import tomllib
@@ -17,17 +18,28 @@ def rows(config):
     return found + data.get("spec", [])
 
 
-def read_values(path):
-    """{row: [(where, value)]} from a values.csv written by signoff."""
+def read_values(path, label="spec/values.csv"):
+    """{(row, where): value} from a values.csv written by signoff. A garbled line, a value that
+    is not a finite number or a repeated entry raises ValueError, naming the file as `label`."""
     values = {}
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: not a values table")
-        for line in reader:
-            if line["value"] == "":
-                continue
-            values.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if not header or header[:3] != ["row", "where", "value"]:
+            raise ValueError(f"{label}: header does not start with row,where,value")
+        for line, fields in enumerate(reader, start=2):
+            if len(fields) != len(header):
+                raise ValueError(f"{label}:{line}: {len(fields)} fields, expected {len(header)}")
+            key = (fields[0], fields[1])
+            if key in values:
+                raise ValueError(f"{label}:{line}: {key[0]} at {key[1]} appears twice")
+            try:
+                number = float(fields[2])
+            except ValueError:
+                raise ValueError(f"{label}:{line}: {fields[2]!r} is not a number") from None
+            if not math.isfinite(number):
+                raise ValueError(f"{label}:{line}: {fields[2]!r} is not finite")
+            values[key] = number
     return values
 
 
@@ -40,7 +52,9 @@ def worst(row, entries):
 
 def entries(config, values_path):
     """(row, limit, tt, worst, where, status) of every row of a configuration."""
-    values = read_values(values_path)
+    values = {}
+    for (name, where), number in read_values(values_path).items():
+        values.setdefault(name, []).append((where, number))
     found = []
     for row in rows(config):
         name = row["name"]

@@ -12,8 +12,8 @@ import numpy as np
 import blocks
 import phase_noise
 import power
+import command
 import rejection
-import run
 import spectrum
 import windows
 
@@ -86,14 +86,14 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     with open(netlist) as handle:
-        probed = run.split_pair_collectors(handle.read())
+        probed = command.split_pair_collectors(handle.read())
     probed_path = os.path.join(folder, "core_probed.spice")
     with open(probed_path, "w") as handle:
         handle.write(probed)
 
     decks = os.path.join(HERE, "decks")
     for name, core in (("transfer", netlist), ("noise", netlist), ("drive", probed_path), ("chain", netlist)):
-        run.simulate(name, os.path.join(decks, f"{name}.sp"), folder, ROOT, header, core)
+        command.simulate(name, os.path.join(decks, f"{name}.sp"), folder, ROOT, header, core)
 
     result = model(folder)
     transistors = transistor_power(os.path.join(folder, "chain.txt"))

@@ -23,6 +23,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+import spectrum
+
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 DOUBLING_DB = 20 * math.log10(2)
@@ -33,32 +37,12 @@ CAVEAT = "estimate from .noise at the quiescent point, without limiting or flick
 
 
 def read_table(path, columns):
-    """Rows of a wrdata file with exactly `columns` numbers each, as an array (rows, columns).
-
-    The first column is the sweep and must rise. A missing file raises FileNotFoundError,
-    every other defect ValueError.
+    """Rows of a single-scale wrdata file with exactly `columns` numbers each, as an array
+    (rows, columns), through the benches' reader: the first column is the sweep and must
+    rise. A missing file raises FileNotFoundError, every other defect ValueError.
     """
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            tokens = line.split()
-            if not tokens:
-                continue
-            if len(tokens) != columns:
-                raise ValueError(f"{path}:{number}: {len(tokens)} columns, expected {columns}")
-            try:
-                row = [float(token) for token in tokens]
-            except ValueError:
-                raise ValueError(f"{path}:{number}: non-numeric token in {line.strip()!r}") from None
-            if not all(math.isfinite(value) for value in row):
-                raise ValueError(f"{path}:{number}: value not finite in {line.strip()!r}")
-            rows.append(row)
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise ValueError(f"{path}: sweep not strictly increasing")
-    return table
+    sweep, data = spectrum.read_groups(path, 1, columns)
+    return np.column_stack([sweep, data[:, 0, :]])
 
 
 def noise_density(path, columns=3):

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 # kit statistics: every npn13G2 instance draws one area factor, sigma 10 %, whatever Nx

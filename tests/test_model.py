@@ -8,7 +8,7 @@ import pytest
 import blocks
 import power
 import rejection
-import run
+import command
 
 CASES = Path(__file__).parent / "cases"
 DECKS = Path(__file__).resolve().parents[1] / "model" / "decks"
@@ -259,7 +259,7 @@ def test_drive_deck_matches_the_plan():
 # netlist edit
 
 def test_pair_collectors_split_through_probes():
-    text = run.split_pair_collectors((CASES / "core_pair_small.spice").read_text())
+    text = command.split_pair_collectors((CASES / "core_pair_small.spice").read_text())
     rows = [line.split() for line in text.splitlines()]
     assert ["X1", "xdbl_cn_p", "fd_in_p"] == rows[2][:3]
     assert ["X2", "xdbl_cn_n", "fd_in_n"] == rows[3][:3]
@@ -270,6 +270,6 @@ def test_pair_collectors_split_through_probes():
 def test_pair_split_fails_on_unequal_sides_or_no_pair():
     text = (CASES / "core_pair_small.spice").read_text()
     with pytest.raises(ValueError):
-        run.split_pair_collectors(text.replace("X4 xdbl_cn fd_in_n", "X4 xdbl_cn fd_in_p"))
+        command.split_pair_collectors(text.replace("X4 xdbl_cn fd_in_n", "X4 xdbl_cn fd_in_p"))
     with pytest.raises(ValueError):
-        run.split_pair_collectors(text.replace("xdbl_cn fd_in", "other fd_in"))
+        command.split_pair_collectors(text.replace("xdbl_cn fd_in", "other fd_in"))

@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-import run
+import command
 import unit
+import windows
 
 CASE = (Path(__file__).parent / "cases" / "core_doubler_small.spice").read_text()
 STEP = 0.8e-12
@@ -28,7 +29,7 @@ def windows_time():
 # unit_counts
 
 def test_units_counted_on_each_side_after_the_split():
-    probed = run.split_pair_collectors(CASE)
+    probed = command.split_pair_collectors(CASE)
     assert unit.unit_counts(probed) == {"p": 3, "n": 3}
     assert unit.unit_counts(probed.replace("X8 xdbl_cn_n", "X8 other")) == {"p": 3, "n": 2}
 
@@ -36,7 +37,7 @@ def test_units_counted_on_each_side_after_the_split():
 def test_unit_count_refuses_a_regrouped_unit():
     regrouped = CASE.replace("X3 xdbl_cn fd_in_p gnd gnd npn13g2 nx=1", "X3 xdbl_cn fd_in_p gnd gnd npn13g2 nx=2")
     with pytest.raises(ValueError):
-        unit.unit_counts(run.split_pair_collectors(regrouped))
+        unit.unit_counts(command.split_pair_collectors(regrouped))
 
 
 def test_unit_count_needs_both_sides():
@@ -51,18 +52,18 @@ def test_peak_between_samples():
     t = np.arange(0, 0.5e-9, step) + step / 2
     values = pulses(t, 20e-3, 0.0)
     assert values.max() < 0.992 * 20e-3
-    assert unit.peak(t, values, 0.05e-9, 0.45e-9) == pytest.approx(20e-3, rel=2e-3)
+    assert windows.peak(t, values, 0.05e-9, 0.45e-9) == pytest.approx(20e-3, rel=2e-3)
 
 
 def test_peak_at_the_window_edge_is_the_sample():
     t = np.arange(0, 1e-9, STEP)
-    assert unit.peak(t, t, 0.2e-9, 0.6e-9) == pytest.approx(t[t <= 0.6e-9][-1])
+    assert windows.peak(t, t, 0.2e-9, 0.6e-9) == pytest.approx(t[t <= 0.6e-9][-1])
 
 
 def test_peak_outside_the_data_fails():
     t = np.arange(0, 1e-9, STEP)
     with pytest.raises(ValueError):
-        unit.peak(t, t, 0.5e-9, 1.5e-9)
+        windows.peak(t, t, 0.5e-9, 1.5e-9)
 
 
 # analyse

@@ -264,7 +264,7 @@ Limits of the models
 - The extraction gives capacitance only. The cascode base straps get 25 pH in
   the strap benches. The shared emitter return is estimated at 0.033 ohm and
   8 pH, which lowers the band's lowest point at ss_hot by about 2 dB in a
-  one-off run (design notes).
+  one-off band run on the extraction of commit ec1503f (design notes).
 - The model's rejection takes only HBT area mismatch of the pair and the
   driver. Resistor, capacitor and MOS mismatch, and the cascodes' own area,
   are left out.
@@ -274,11 +274,13 @@ Limits of the models
 - The phase noise floor is an estimate from .noise at the quiescent point.
 - The transient benches integrate with gear at a 0.5 ps step. At ff_cold this
   reads the low range's output power about 1 dB and the doubler's current
-  about 8 % under their converged values (design notes), so the fast corners'
+  about 8 % under their converged values (one-off chain runs on the extraction
+  of commit bc9604e, design notes), so the fast corners'
   figures are on the safe side for the power rows and not for the current
   rows.
 - The npn13G2 card states its model valid to 3 mA of collector current per
   unit and 0.96 V of Vbe. Under drive the doubler's units peak at 2.53 mA at
-  tt and 3.11 mA at ff_hot (unit bench, both on the extraction), and their
-  Vbe peaks at 0.97 to 0.99 V (one-off runs at a 0.4 ps step), so at the fast
+  tt and 3.11 mA at ff_hot (unit bench in the same run, on the extraction),
+  and their Vbe peaks at 0.97 to 0.99 V (one-off runs at a 0.4 ps step at
+  tt and ff_cold on the extraction of commit c503498), so at the fast
   corners the peaks of each cycle lie just outside the card's stated range.

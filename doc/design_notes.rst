@@ -645,8 +645,8 @@ Model of the output power
 -------------------------
 
 The model's 60 GHz output power must lie within 1 dB of the transistors' at
-every corner. Each step below was run with the model bench on the extraction,
-the first two at tt only.
+every corner. Each step below was run with the model bench (``signoff sim``)
+on the extraction of the layout of commit 81db0d0, the first two at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -696,7 +696,7 @@ of Microwave Engineering, fourth edition, section 13.2, in admittance form).
 The impedance is real there with the sign of the conductance, so the two rows
 take the smallest real part of the impedance wherever its imaginary part is
 zero or changes sign (DC included) and require it to be positive. On the
-extraction fd_out reads 5.8 ohm at tt, ss_hot, ff_hot and xfss_24_hot (the
+extraction (``signoff sim`` of the oneport bench at commit c503498) fd_out reads 5.8 ohm at tt, ss_hot, ff_hot and xfss_24_hot (the
 trap's series resonance, with the tank at 98 to 114 ohm), and cas_fd,
 capacitive over the whole band, reads its DC resistance of 2.0 to 2.5 kohm.
 The check cannot see a pole of the impedance in the right half-plane that
@@ -712,7 +712,10 @@ netlist, and divides each side's peak terminal current by its eight units
 resistance). The limit is the 3 mA up to which the kit's npn13G2 model card
 states its model valid for Nx = 1. In the high range one unit peaks at 2.52 mA
 at tt, 2.01 mA at ss_hot, 2.98 mA at ff_cold, 3.12 mA at ff_hot and 3.40 mA at
-xfss_24_hot (the low range at most 1.75 mA), so the row stays pending. The
+xfss_24_hot (the low range at most 1.75 mA; ``signoff sim`` of the unit bench
+at commit c503498 on the extraction). The .ci/run of 86e16ee, on the layout
+redrawn for current, reads 2.53 mA at tt and 3.11 mA at ff_hot, so the row
+stays pending. The
 bench keeps the drive bench's 0.8 ps step for its CPU time, and that step
 reads low at the fast corners, because the gear integration damps the driver's
 harmonics: ff_cold reads 3.15 mA at 0.15 ps and ff_hot 3.19 mA at 0.25 ps
@@ -723,7 +726,7 @@ Doubler cascode level between two Vce limits
 
 At DC the doubler's pair and its cascode share the supply. fd_out sits at vcc
 through T3, and the common node cn sits one cascode Vbe below vcas_fd, 0.76 V
-at tt with the quiescent 0.19 mA. With k the ratio of the vcas_fd divider,
+at tt with the quiescent 0.19 mA (extraction of commit 81db0d0). With k the ratio of the vcas_fd divider,
 the pair sees k vcc less that Vbe and the cascode the rest of the supply. At
 2.6 V and tt both read 1.30 V on the extracted core (dcop with ``signoff
 sim``), so k can move from its 0.79 to about 0.71 or 0.87 before one of them
@@ -749,7 +752,8 @@ Transient step at the fast corners
 The chain bench integrates with gear at a 0.5 ps step, which the spur search
 needs and which CI can afford for 25 runs. At ff_cold that step damps the
 driver's harmonics, so the doubler reads low. Four one-off runs of the chain
-bench at ff_cold on the extraction gave:
+bench at ff_cold (``signoff sim`` of copies of commit bc9604e with the step or
+method changed in the deck, on the extraction) gave:
 
 .. list-table::
    :header-rows: 1
@@ -828,10 +832,10 @@ The devices' own terminals and the generators' resistor heads are not
 checked, and the doubler's cn band assumes that its pair and cascode units
 share the current evenly.
 
-The doubler, sized by hand, passes. Its tightest path is the fd_out column
-(6.8 um of metal 3 for 13.2 mA, margin 1.03). The driver and the supply
-rails were not sized for current, and 22 of the 43 paths miss, the worst by
-more than ten times:
+On the layout of commit 81db0d0 the doubler, sized by hand, passed. Its
+tightest path is the fd_out column (6.8 um of metal 3 for 13.2 mA, margin
+1.03). The driver and the supply rails were not sized for current, and 26 of
+the 43 paths missed, the worst by more than ten times:
 
 =========================  =======  ==========================  =======
 Path                       Current  Narrowest section           Margin
@@ -901,9 +905,12 @@ the resistance of these paths.
 In the driver, the pair collector bars are lengthened to take five via1 cuts
 with 0.9 um risers above them, and the fixed tail resistor's ground side runs
 on metal 2 and metal 3 into ground spines widened to 4 um, so drv_ce_p and
-drv_ce_n hold with a margin of 1.27 and drv_tail_fixed_gnd with 1.93, with the
-chain at tt and the stability bench at ff_cold on the extracted core
-unchanged. A redraw that also carried the output collectors on metal 3 to
+drv_ce_n hold with a margin of 1.27 and drv_tail_fixed_gnd with 1.93. With the
+bias cell, core and driver redraws merged (commit 86e16ee), the chain at tt
+reads pout_high 5.28 and pout_low -1.35 dBm (5.26 and -1.39 before) and the
+stability bench at ff_cold K 1.64 and mu 1.156 (1.66 and 1.16 before), on the
+extraction with ``signoff sim``. Eleven driver paths still miss in the
+.ci/run of that commit. A redraw that also carried the output collectors on metal 3 to
 metal 5 buses and the tail current on a metal 4 band and column met every
 driver path, but it doubled the capacitance of da_out and of the tail node and
 brought Rollett K at ff_cold down to 0.52. The collector, cascode and tail

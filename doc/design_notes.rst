@@ -746,6 +746,11 @@ fail the row. Half the bottom resistor of that divider reads 1.46 V on the
 driver cascode at tt and 1.52 V at ss_cold (dcop at the five corners on an
 edited extraction), so the row catches it at ss_cold alone.
 
+The first version of the fault drew the bottom resistor xrbf 2 um wide
+instead. It was caught by vce_max too, but the wider body broke the contact
+and metal 1 spacing to xrtf, 2.8 um away, so DRC would have caught it first.
+The kept version narrows xrtf, which DRC and LVS both pass.
+
 Transient step at the fast corners
 ----------------------------------
 

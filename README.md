@@ -203,10 +203,13 @@ first:
 
 ## Run time
 
-A whole `.ci/run` of commit 86e16ee in a fresh clone with an empty HOME, on
-an 8-core machine with at most four signoff jobs and nothing else running,
-took 44 min 50 s of wall time and 147.7 CPU-minutes (146.6 user and 1.1 sys,
-measured with `time`). The limit is 150 CPU-minutes, so the margin is small.
+A whole `.ci/run` of commit e850d37 in a fresh clone (`git clone . /tmp/clone`,
+`time env HOME=$(mktemp -d) bash .ci/run`), on an 8-core machine with at most
+four signoff jobs and nothing else running, took 43 min 16 s of wall time and
+143.1 CPU-minutes (142.0 user and 1.1 sys). Its figures equal those of the
+86e16ee run quoted above; with no ../shared beside that clone its lock check
+read N/A, while the 86e16ee run, made beside it, passed the lock. The limit is
+150 CPU-minutes, so the margin is small (86e16ee took 147.7).
 The chain's 25 runs take about a third of it, the model bench and its planted
 fault about a quarter (each runs the held block run and a chain run at the
 five corners), and quiet, powerup, strap and band most of the rest. On a

@@ -721,6 +721,25 @@ reads low at the fast corners, because the gear integration damps the driver's
 harmonics: ff_cold reads 3.15 mA at 0.15 ps and ff_hot 3.19 mA at 0.25 ps
 (reltol 1e-4).
 
+Three ways to lower the peak were tried on the extraction of commit 9aeb157
+with ``signoff sim``, each recorded in doc/attempts. Less drive from a
+smaller interstage shunt holds the peak only where the carrier at
+xsfs_24_hot falls to -4.25 dBm once the pair's shared emitter return is put
+into the netlist. A ninth unit a side removes 7 % of the peak and tilts the
+band. Eleven units a side with T2's secondary cut from 380 to 300 pH bring
+the peak to 2.51 mA at ff_hot and 2.73 mA at xfss_24_hot while the band low
+point rises to 1.62 dBm at ss_hot, so more units are the fix. A side of nine
+or eleven has no single-row common-centroid order in which every unit faces
+the other side, so the fix is a redraw of the pair row with twelve units a
+side, which also carries the split vb_fd diodes. Until then the row stays
+pending.
+
+The same runs repeat the doubler current's first attempt on the extraction.
+A shunt at 0.76 of its value meets both current budgets with the band's
+lowest point at -3.54 dBm at xsfs_24_hot, and with the emitter return that
+falls to -4.61 dBm at the locked ss_hot corner, so the current rows stay out
+of reach.
+
 Doubler cascode level between two Vce limits
 --------------------------------------------
 

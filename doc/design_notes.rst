@@ -921,3 +921,99 @@ driver path, but it doubled the capacitance of da_out and of the tail node and
 brought Rollett K at ff_cold down to 0.52. The collector, cascode and tail
 paths therefore stay pending until a route with less capacitance on these
 nodes is drawn.
+
+The driver's DC routing has since been redrawn with the current on thick upper
+metal and the extra metal kept away from the nodes that set K, and every
+driver path now holds. Added-capacitor runs of the stability bench at ff_cold
+show where K goes: about 0.05 per fF from the tail to ground, 0.06 per fF a
+side between da_out and cas_da, 0.2 per fF between the tail and cas_da and 0.3
+per fF a side between da_out and da_in. Capacitance from da_out to ground, to
+vcc or to the other side costs K nothing and mu about 0.005 per fF.
+
+Each side's collector current leaves the core's da_out strip, widened from
+1.2 to 2.8 um of metal 3, through 36 via3, 36 via4 and 6 top via 1 cuts onto a
+1.64 um top metal 1 lane over the units of its own half. The lanes stop 2 um
+short of the bias strap on the axis, so the sides cross there on 1.5 um bands
+of metal 5 and metal 4 (the two far units, 2.84 mA), east of the cb stub so
+that each side crosses cb and the stub once; a 0.8 um metal 5 lane then
+serves the outer unit of the far half. Each cascode collector bar is raised
+to take four via1 cuts in two rows, 0.3 um from the emitter, and climbs on
+0.8 um of metal 2 with six via2, via3 and via4 cuts, and on the near half two
+top via 1 cuts onto the lane.
+The two inner units' risers stand 0.7 um off their centres, away from cb and
+its stub. The metal 1 and metal 2 output tracks are gone.
+
+The tail column no longer runs beside vb. Each half's pair emitters meet on a
+metal 3 plate over the gap between its inner units and over the second unit
+(27 via2 cuts), and a 3 um metal 3 column drops from it between the second and
+outer tail units to the top row, narrowing to 2 and 1 um after each row's tap.
+The taps (six via1 and six via2 cuts) sit above the collector band, away from
+the emitter bands, and the band is widened from the tap to the second unit
+(1.6 um) and to the outer unit (0.8 um). The outer gaps of the pair band taper
+to their share (1.5 and 0.76 um of metal 2). The fixed segment taps between
+the middle and second units onto 2.15 um columns (1.1 um above the middle row),
+and the fixed resistor's head metal 2 runs over the body for three rows of
+via2 (15 cuts a side). The switched segment taps beyond nt and runs on 1 um
+columns and a metal 2 jog into the switched resistor's head. nt and rng run
+between the fixed and switched taps below the pair, and vb is 0.4 um wide
+between its pins.
+
+A tapered section carries less than the path it belongs to, so each has its
+own path at its own share, as the doubler's cn band does: drv_cross_p and
+drv_cross_n, drv_tail_band_2, drv_tail_band_1 and drv_tail_band_inner,
+drv_tail_column_mid and drv_tail_column_low, drv_tail_tap, drv_tail_row_end,
+drv_tail_fixed_upper and drv_tail_fixed_band, all with margins from 1.05 to
+1.26. drv_tail_row_end is the one-unit stretch of a collector band, which the
+earlier table did not list and which was 0.44 um of metal 1 for 0.76 mA.
+
+===================  =======  ====================================  ======  ====
+Path                 Current  Narrowest section now                 Before  Now
+===================  =======  ====================================  ======  ====
+drv_out              5.1 mA   2.8 um of metal 3                     0.47    1.10
+drv_collectors       5.7 mA   6 top via 1 cuts                      0.09    1.47
+drv_cascode          1.42 mA  4 via1 cuts, 0.8 um of metal 2 and    0.28    1.13
+                              of metal 5
+drv_tail             11.4 mA  3 um of metal 3 a side                0.14    1.05
+drv_tail_band        5.7 mA   1.55 um of metal 2, 1.57 of metal 3   0.25    1.10
+drv_tail_row         1.52 mA  1.6 um of metal 1                     0.29    1.05
+drv_tail_fixed       8.3 mA   2.15 um of metal 3 a side             0.19    1.04
+drv_tail_switched    3.1 mA   1 um of metal 3 a side                0.52    1.29
+===================  =======  ====================================  ======  ====
+
+The extraction's total capacitance of the driver's nodes, and the benches on
+it with ``signoff sim`` (stability and stability_strap at ff_cold, the chain at
+tt without samples, the band at ss_hot, the unit bench at ff_hot), before and
+after the redraw:
+
+=======================  ======  =====
+Figure                   Before  After
+=======================  ======  =====
+da_out_p, fF             16.05   19.02
+da_out_n, fF             15.98   18.88
+tail, fF                 31.08   32.44
+ce_p and ce_n, fF        13.82   14.48
+cas_da, fF               11.93   11.83
+da_in_p and da_in_n, fF  18.72   18.92
+etf, fF                  23.11   27.53
+ets, fF                  12.24   13.29
+K at ff_cold             1.642   1.562
+mu at ff_cold            1.156   1.135
+strap K                  1.640   1.561
+strap mu                 1.155   1.135
+pout_high at tt, dBm     5.28    5.52
+pout_low at tt, dBm      -1.35   -0.90
+band_pout_min, dBm       0.62    0.85
+flatness at ss_hot, dB   1.62    1.75
+idbl_high at tt, mA      8.64    8.98
+pdc_high at tt, mW       46.04   46.89
+unit_peak at ff_hot, mA  3.115   3.178
+=======================  ======  =====
+
+K loses 0.08. The tail gains 1.4 fF to ground, mostly its wider columns under
+the bypass capacitor's ground plate, which moving the column off vb only
+partly pays for; da_out gains 0.2 fF a side to cas_da where the bands cross cb
+and its stub, 1.1 fF to the other side and 0.5 fF to vcas_da where the lanes
+end beside the bias strap. The doubler is driven harder after the redraw,
+probably through the extra capacitance between the two sides of da_out: the
+output, the band's lowest point and the doubler current rise, and unit_peak
+and the doubler current rows, already listed as missed, read higher.

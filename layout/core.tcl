@@ -189,10 +189,10 @@ proc draw_core {} {
     core::pin da_in_p m3 -24.6 0 -23.4 1.2
     core::pin da_in_n m3 23.4 0 24.6 1.2
     core::pin vb_da m3 -0.5 0 0.5 1.2
-    draw::rect m3 [expr {-$edge}] 51.43 -29.8 52.63
-    draw::rect m3 29.8 51.43 $edge 52.63
-    core::pin da_out_p m3 [expr {-$edge}] 51.43 [expr {-$edge + 1.2}] 52.63
-    core::pin da_out_n m3 [expr {$edge - 1.2}] 51.43 $edge 52.63
+    draw::rect m3 [expr {-$edge}] 50.95 -29.8 53.75
+    draw::rect m3 29.8 50.95 $edge 53.75
+    core::pin da_out_p m3 [expr {-$edge}] 50.95 [expr {-$edge + 1.2}] 53.75
+    core::pin da_out_n m3 [expr {$edge - 1.2}] 50.95 $edge 53.75
     set yin [expr {$doubler_y + 7.125}]
     draw::rect m3 [expr {-$edge}] $yin -46.5 [expr {$yin + 1.0}]
     draw::rect m3 46.5 $yin $edge [expr {$yin + 1.0}]

@@ -116,6 +116,26 @@ proc ::driver::collectorvia {x y} {
     rect via1 [expr {$x - 1.02}] [expr {$y + 0.02}] [expr {$x + 1.02}] [expr {$y + 0.22}]
 }
 
+# topvia1 box with its topmetal1 enclosure
+proc ::driver::topvia {x1 y1 x2 y2} {
+    rect m5 $x1 $y1 $x2 $y2
+    rect m6 [expr {$x1 - 0.32}] [expr {$y1 - 0.32}] [expr {$x2 + 0.32}] [expr {$y2 + 0.32}]
+    rect via5 $x1 $y1 $x2 $y2
+}
+
+# cascode collector bar raised for four via1 cuts, riser to metal5 at lane height
+proc ::driver::riser {x ybar y {top 1} {dx 0}} {
+    rect m1 [expr {$x - 0.925}] $ybar [expr {$x + 0.925}] [expr {$ybar + 0.68}]
+    rect m2 [expr {$x - 0.4}] [expr {$ybar + 0.035}] [expr {$x + 0.4}] [expr {$ybar + 0.68}]
+    rect via1 [expr {$x - 0.35}] [expr {$ybar + 0.04}] [expr {$x + 0.35}] [expr {$ybar + 0.66}]
+    set x [expr {$x + $dx}]
+    rect m2 [expr {$x - 0.4}] [expr {$ybar + 0.035}] [expr {$x + 0.4}] [expr {$y + 0.45}]
+    stack 2 5 [expr {$x - 0.7}] [expr {$y - 0.45}] [expr {$x + 0.7}] [expr {$y + 0.45}]
+    if {$top} {
+        topvia [expr {$x - 0.73}] [expr {$y - 0.31}] [expr {$x + 0.73}] [expr {$y + 0.31}]
+    }
+}
+
 proc draw_driver {} {
     namespace upvar ::driver pitch pitch row row kinds kinds
     load driver
@@ -158,8 +178,16 @@ proc draw_driver {} {
     }
     ::driver::ring [expr {-$tailouter}] [expr {$yswitched - 3.13}] $tailouter [expr {[lindex $ytail 0] + 3.58}]
 
-    # pair tail band
-    ::driver::rect m2 [expr {[lindex $columns 0] - 0.925}] [expr {$ypair - 0.35}] [expr {[lindex $columns 7] + 0.925}] [expr {$ypair + 0.35}]
+    # pair tail band, tapered, with each half's plate where its tail column leaves
+    set plate [list 5.8 10.3]
+    foreach side {1 -1} {
+        ::driver::mrect $side m2 4.075 [expr {$ypair - 0.38}] [lindex $plate 0] [expr {$ypair + 0.38}]
+        ::driver::mrect $side m2 [lindex $plate 0] [expr {$ypair - 0.785}] 8.525 [expr {$ypair + 0.77}]
+        ::driver::mrect $side m2 10.375 [expr {$ypair - 0.75}] 14.825 [expr {$ypair + 0.75}]
+        ::driver::mrect $side m2 16.675 [expr {$ypair - 0.38}] 21.125 [expr {$ypair + 0.38}]
+        ::driver::mrect $side m3 [lindex $plate 0] [expr {$ypair - 0.8}] [lindex $plate 1] [expr {$ypair + 0.77}]
+        ::driver::mrect $side via2 [expr {[lindex $plate 0] + 0.05}] [expr {$ypair - 0.735}] [expr {[lindex $plate 1] - 0.05}] [expr {$ypair + 0.72}]
+    }
 
     # cascode base band
     ::driver::rect m1 [expr {[lindex $columns 0] - 0.95}] [expr {$ycasc - 1.5}] [expr {[lindex $columns 7] + 0.95}] [expr {$ycasc - 1.02}]
@@ -167,34 +195,65 @@ proc draw_driver {} {
     # track rows, high then low
     set rows(in) [list [list [expr {$ypair - 4.04}] [expr {$ypair - 3.44}]] [list [expr {$ypair - 5.44}] [expr {$ypair - 4.84}]]]
     set rows(ce) [list [list [expr {$ypair + 3.1}] [expr {$ypair + 3.7}]] [list [expr {$ypair + 1.7}] [expr {$ypair + 2.3}]]]
-    set rows(out) [list [list [expr {$ycasc + 5.3}] [expr {$ycasc + 5.8}]] [list [expr {$ycasc + 4.0}] [expr {$ycasc + 4.5}]]]
     set span [expr {[lindex $columns 7] + 0.55}]
     set inputx 24.6
+    set lane [list [expr {$ycasc + 1.92}] [expr {$ycasc + 5.02}]]
     foreach side {1 -1} {
         ::driver::tracks $side {*}$rows(in) -$inputx $span
         ::driver::tracks $side {*}$rows(ce) [expr {-2.5 * $pitch - 0.55}] $span
-        ::driver::tracks $side {*}$rows(out) -$edge $span
     }
 
     # pair and cascode units
     foreach x $columns kind $kinds {
         set side [expr {$kind eq "p" ? 1 : -1}]
         set own [expr {$side * $x < 0 ? 0 : 1}]
-        foreach net {in ce out} {
+        foreach net {in ce} {
             set track($net) [lindex $rows($net) $own]
         }
 
         ::driver::barvia $x [expr {$ypair - 1.26}]
         ::driver::collectorvia $x [expr {$ypair + 1.01}]
-        ::driver::barvia $x [expr {$ycasc + 1.01}]
         ::driver::rect m2 [expr {$x - 0.4}] [lindex $track(in) 0] [expr {$x + 0.4}] [expr {$ypair - 1.04}]
         ::driver::rect m2 [expr {$x - 0.45}] [expr {$ypair + 1.03}] [expr {$x + 0.45}] [expr {$ycasc - 0.6}]
-        ::driver::rect m2 [expr {$x - 0.4}] [expr {$ycasc + 1.03}] [expr {$x + 0.4}] [lindex $track(out) 1]
-        foreach net {in ce out} {
+        foreach net {in ce} {
             lassign $track($net) y1 y2
             ::driver::rect via1 [expr {$x - 0.3}] [expr {$y1 + 0.1}] [expr {$x + 0.3}] [expr {$y2 - 0.1}]
         }
+        # inner risers stand off cb and its stub, which couple strongly to the output
+        set centre [expr {abs($x) < $pitch}]
+        ::driver::riser $x [expr {$ycasc + 1.01}] [lindex $lane $own] [expr {!$own}] [expr {$centre ? 0.7 * $x / abs($x) : 0}]
     }
+
+    # output lanes: topmetal1 over each side's own half, metal5 over the far half.
+    # topmetal1 stops short of the bias strap, so the sides cross below it on three
+    # bands, p rising on metal4 under n's middle one
+    set ya [expr {$ycasc + 1.52}]
+    set yb [lindex $lane 1]
+    set ym [expr {($ya + $yb) / 2.0}]
+    set yt [lindex $lane 0]
+    set band 0.75
+    set inner 3.0
+    set far [expr {[lindex $columns 7] + 1.05}]
+    foreach side {1 -1} {
+        ::driver::mrect $side m6 -29.0 [expr {$yt - 0.82}] -$inner [expr {$yt + 0.82}]
+        ::driver::mrect $side m5 5.72 [expr {$yb - 0.4}] $far [expr {$yb + 0.4}]
+    }
+    ::driver::topvia -5.72 [expr {$yt - 0.31}] -3.32 [expr {$yt + 0.31}]
+    ::driver::topvia 5.0 [expr {$yt - 0.31}] 7.4 [expr {$yt + 0.31}]
+
+    # p
+    ::driver::rect m5 -5.72 [expr {$ya - $band}] 4.5 [expr {$ya + $band}]
+    ::driver::rect m4 3.0 [expr {$ya - 0.25}] 4.5 [expr {$yb + 0.25}]
+    ::driver::rect m5 3.0 [expr {$yb - $band}] 5.72 [expr {$yb + $band}]
+    ::driver::rect via4 3.0 [expr {$ya - 0.2}] 4.5 [expr {$ya + 0.72}]
+    ::driver::rect via4 3.0 [expr {$yb - 0.72}] 4.5 [expr {$yb + 0.4}]
+
+    # n
+    ::driver::rect m5 5.0 [expr {$ya - $band}] 7.4 [expr {$ya + $band}]
+    ::driver::rect m5 5.0 [expr {$ya - $band}] 6.5 [expr {$ym + $band}]
+    ::driver::rect m5 -4.5 [expr {$ym - $band}] 6.5 [expr {$ym + $band}]
+    ::driver::rect m5 -4.5 [expr {$ym - $band}] -3.0 [expr {$yb + $band}]
+    ::driver::rect m5 -5.72 [expr {$yb - $band}] -3.0 [expr {$yb + $band}]
 
     # tail row bands
     set tailspan [expr {2 * $pitch + 0.95}]
@@ -204,26 +263,59 @@ proc draw_driver {} {
         ::driver::rect m2 -$tailspan [expr {$y - 0.35}] $tailspan [expr {$y + 0.35}]
     }
 
-    # metal3 columns
-    set yjog [expr {$yswitch + 2.2}]
-    ::driver::rect m3 -0.5 0 0.5 $top
-    ::driver::rect m3 -2.0 [expr {$ycasc - 1.5}] -1.0 $top
-    foreach side {-1 1} {
-        set x1 [expr {$side * 1.0}]
-        set x2 [expr {$side * 2.0}]
-        ::driver::rect m3 $x1 [expr {$yswitched + 1.01}] $x2 [expr {$ypair + 0.35}]
-        ::driver::rect m3 $x1 [expr {$yrts + 0.72}] $x2 [expr {$yswitched + 0.35}]
-        set x1 [expr {$side * 4.6}]
-        set x2 [expr {$side * 5.6}]
-        ::driver::rect m3 $x1 [expr {$yrtf + 0.65}] $x2 [expr {[lindex $ytail 0] + 0.35}]
+    # tail column beside each row's second unit, a row's share narrower after each tap.
+    # the taps stand above the collector band, clear of the emitter bands
+    lassign $ytail y0 y1 y2
+    foreach side {1 -1} {
+        foreach y $ytail {
+            ::driver::mrect $side m1 7.2 [expr {$y + 1.01}] 8.6 [expr {$y + 2.61}]
+            ::driver::mrect $side m1 8.6 [expr {$y + 1.01}] 11.7 [expr {$y + 1.81}]
+            ::driver::mrect $side m2 7.4 [expr {$y + 1.7}] 8.6 [expr {$y + 2.61}]
+            ::driver::mrect $side m3 7.4 [expr {$y + 1.7}] 8.6 [expr {$y + 2.61}]
+            ::driver::mrect $side via1 7.45 [expr {$y + 1.75}] 8.55 [expr {$y + 2.56}]
+            ::driver::mrect $side via2 7.45 [expr {$y + 1.75}] 8.55 [expr {$y + 2.56}]
+        }
+        ::driver::mrect $side m3 5.8 [expr {$y0 + 1.7}] 8.8 $ypair
+        ::driver::mrect $side m3 7.0 [expr {$y1 + 1.7}] 9.0 [expr {$y0 + 2.61}]
+        ::driver::mrect $side m3 7.5 [expr {$y2 + 1.7}] 8.5 [expr {$y1 + 2.61}]
     }
 
-    # nt and rng step out to midway between units across the pair, so that they
-    # pass over both sides' tracks alike instead of over one side's units
-    set ystep [list 35.6 [expr {$ycasc + 5.97}]]
-    foreach side {1 -1} ybottom [list [expr {$yswitched - 1.5}] $yjog] {
-        ::driver::mrect $side m3 3.0 $ybottom 4.0 [expr {[lindex $ystep 0] + 0.6}]
-        ::driver::mrect $side m3 3.0 [lindex $ystep 0] 6.8 [expr {[lindex $ystep 0] + 0.6}]
+    # fixed segment taps and columns
+    foreach side {1 -1} {
+        foreach y [list $y0 $y1] {
+            ::driver::mrect $side m2 3.35 [expr {$y - 0.45}] 5.375 [expr {$y + 0.45}]
+            ::driver::mrect $side m3 1.2 [expr {$y - 0.45}] 3.35 [expr {$y + 0.45}]
+            ::driver::mrect $side via2 1.25 [expr {$y - 0.34}] 3.3 [expr {$y + 0.34}]
+        }
+        ::driver::mrect $side m3 1.2 [expr {$yrtf - 0.2}] 3.35 [expr {$y1 + 0.45}]
+        ::driver::mrect $side m3 1.2 [expr {$y1 - 0.45}] 2.3 [expr {$y0 + 0.45}]
+        ::driver::mrect $side via2 1.25 [expr {$yrtf - 0.15}] 3.3 [expr {$yrtf + 0.97}]
+    }
+    # the head's metal2 runs down over the resistor body for three rows of via2
+    ::driver::rect m2 -5.93 [expr {$yrtf - 0.2}] 5.93 [expr {$yrtf + 1.02}]
+
+    # switched segment taps and columns, in on metal2 below the fixed resistor
+    foreach side {1 -1} {
+        ::driver::mrect $side m3 4.6 [expr {$yrts + 0.72}] 5.6 [expr {$y2 + 0.35}]
+        ::driver::mrect $side m3 4.4 [expr {$y2 - 0.35}] 5.6 [expr {$y2 + 0.35}]
+        ::driver::mrect $side via2 4.45 [expr {$y2 - 0.34}] 5.55 [expr {$y2 + 0.34}]
+        ::driver::mrect $side m2 1.0 [expr {$yrts + 0.72}] 5.6 [expr {$yrts + 1.95}]
+        ::driver::mrect $side via2 4.65 [expr {$yrts + 0.77}] 5.55 [expr {$yrts + 1.9}]
+    }
+
+    # metal3 columns; vb is narrow between its pins to keep its coupling to its neighbours small
+    set yjog [expr {$yswitch + 2.2}]
+    ::driver::rect m3 -0.5 0 0.5 1.2
+    ::driver::rect m3 -0.2 0 0.2 $top
+    ::driver::rect m3 -0.5 [expr {$top - 1.2}] 0.5 $top
+    ::driver::rect m3 -2.0 [expr {$ycasc - 1.5}] -1.0 $top
+
+    # nt and rng step out to midway between units across the cascodes, so that they pass
+    # over both sides alike, and run between the fixed and switched taps below the pair
+    set ystep [list [expr {$ypair + 1.28}] [expr {$ycasc + 5.97}]]
+    foreach side {1 -1} ybottom [list [expr {$y2 - 1.5}] $yjog] {
+        ::driver::mrect $side m3 3.7 $ybottom 4.1 [expr {[lindex $ystep 0] + 0.4}]
+        ::driver::mrect $side m3 3.7 [lindex $ystep 0] 6.8 [expr {[lindex $ystep 0] + 0.4}]
         ::driver::mrect $side m3 5.8 [lindex $ystep 0] 6.8 [expr {[lindex $ystep 1] + 0.4}]
         ::driver::mrect $side m3 3.0 [lindex $ystep 1] 6.8 [expr {[lindex $ystep 1] + 0.4}]
         ::driver::mrect $side m3 3.0 [lindex $ystep 1] 4.0 $top
@@ -234,20 +326,8 @@ proc draw_driver {} {
     ::driver::rect m3 1.0 [expr {$ycasc - 1.5}] 2.0 [expr {[lindex $ystep 1] + 0.4}]
 
     # column taps
-    foreach side {-1 1} {
-        set x1 [expr {$side * 1.0}]
-        set x2 [expr {$side * 2.0}]
-        ::driver::stack 2 3 $x1 [expr {$ypair - 0.35}] $x2 [expr {$ypair + 0.35}]
-        foreach y $ytail {
-            ::driver::stack 1 3 $x1 [expr {$y + 1.01}] $x2 [expr {$y + 1.45}]
-        }
-        ::driver::stack 2 3 $x1 [expr {$yswitched - 0.35}] $x2 [expr {$yswitched + 0.35}]
-        foreach y [lrange $ytail 0 1] {
-            ::driver::stack 2 3 [expr {$side * 4.6}] [expr {$y - 0.35}] [expr {$side * 5.6}] [expr {$y + 0.35}]
-        }
-    }
     foreach y $ytail {
-        ::driver::stack 1 3 3.0 [expr {$y - 1.5}] 4.0 [expr {$y - 1.02}]
+        ::driver::stack 1 3 3.7 [expr {$y - 1.5}] 4.1 [expr {$y - 1.02}]
     }
     foreach x1 {-2.0 1.0} {
         ::driver::stack 1 3 $x1 [expr {$ycasc - 1.5}] [expr {$x1 + 1.0}] [expr {$ycasc - 1.02}]
@@ -259,11 +339,6 @@ proc draw_driver {} {
     box 0 0 0 0
     magic::gencell sg13g2::sg13_hv_nmos msw w 5.0 l 0.45 nf 20 guard 0 topc 1 botc 1 conn_gates 1 viagate 0
     ::driver::centre msw 0 $yswitch
-
-    foreach side {-1 1} {
-        ::driver::stack 2 3 [expr {$side * 4.6}] [expr {$yrtf + 0.65}] [expr {$side * 5.6}] [expr {$yrtf + 1.02}]
-        ::driver::stack 2 3 [expr {$side * 1.0}] [expr {$yrts + 0.72}] [expr {$side * 2.0}] [expr {$yrts + 1.09}]
-    }
 
     # ground from the fixed tail resistor on metal2 and metal3 to wide spines
     foreach side {-1 1} {
@@ -284,7 +359,7 @@ proc draw_driver {} {
     ::driver::rect m2 -2.93 [expr {$yswitch + 4.3}] 2.93 [expr {$yrts - 0.72}]
     ::driver::rect m1 -8.3 [expr {$yswitch + 2.64}] -10.2 [expr {$yswitch + 2.80}]
     ::driver::stack 1 3 -11.2 [expr {$yswitch + 2.2}] -10.2 [expr {$yswitch + 3.2}]
-    ::driver::rect m3 -11.2 $yjog -3.0 [expr {$yswitch + 3.2}]
+    ::driver::rect m3 -11.2 $yjog -3.7 [expr {$yswitch + 3.2}]
 
     # switch ring, open where the gate leaves
     ::driver::tie -9.8 [expr {$yswitch - 3.9}] 9.8 [expr {$yswitch - 3.4}]
@@ -341,14 +416,17 @@ proc draw_driver {} {
     ::driver::resistor ron 2.0 1.5 27.6 $yrop
     set vcc [list [expr {$ycasc + 6.6}] [expr {$ycasc + 7.8}]]
     ::driver::rect m2 -28.0 [lindex $vcc 0] 28.0 [lindex $vcc 1]
-    set row [lindex $rows(out) 0]
     foreach side {-1 1} {
         ::driver::rect m2 [expr {$side * 28.0}] [expr {$yrop + 0.805}] [expr {$side * 27.2}] [lindex $vcc 0]
         ::driver::rect m2 [expr {$side * 27.6}] [expr {$yrop - 1.175}] [expr {$side * 29.4}] [expr {$yrop - 0.805}]
         ::driver::rect m2 [expr {$side * 29.3}] [expr {$ycasc + 0.7}] [expr {$side * $edge}] [expr {$ycasc + 1.5}]
         ::driver::stack 2 3 [expr {$side * 29.8}] [expr {$ycasc + 0.7}] [expr {$side * $edge}] [expr {$ycasc + 1.5}]
-        ::driver::rect m3 [expr {$side * 29.8}] [expr {$ycasc + 0.5}] [expr {$side * $edge}] [lindex $row 1]
-        ::driver::stack 1 3 [expr {$side * 29.8}] [lindex $row 0] [expr {$side * $edge}] [lindex $row 1]
+        # output port up to the near lane
+        set x1 [expr {$side * 28.9}]
+        set x2 [expr {$side * 32.0}]
+        ::driver::stack 3 5 [expr {min($x1, $x2)}] [expr {$ycasc + 0.02}] [expr {max($x1, $x2)}] [expr {$ycasc + 2.82}]
+        ::driver::rect m6 [expr {min($x1, $x2)}] [expr {$ycasc + 0.02}] [expr {max($x1, $x2)}] [expr {$ycasc + 2.82}]
+        ::driver::rect via5 [expr {min($x1, $x2) + 0.32}] [expr {$ycasc + 0.34}] [expr {max($x1, $x2) - 0.32}] [expr {$ycasc + 2.5}]
         ::driver::rect m1 [expr {$side * 26.1}] [expr {$yrop - 0.3}] [expr {$side * 24.75}] [expr {$yrop + 0.3}]
         ::driver::stack 2 3 [expr {$side * 22.0}] [lindex $vcc 0] [expr {$side * 6.0}] [lindex $vcc 1]
     }

@@ -124,8 +124,9 @@ rsil (model_pout_high) and an open nt join in the layout script (lvs).
 Rows marked missed stand in [signoff/pending](signoff/pending) with their
 reason. The doubler current rows are recorded as out of reach (doc/attempts).
 unit_peak misses at ff_hot. `make density` checks the core's main DC paths
-against the kit's current limits, and eleven driver paths still miss; each
-has its own pending row.
+against the kit's current limits, and every path holds since the driver's DC
+routing was redrawn. The tables above come from the run before that redraw;
+the design notes give the redraw's figures from single benches.
 
 ## Ports
 

@@ -171,8 +171,9 @@ doubler cascode    9 units in one row above the pair, upside down so that
                    at most 2 ohm of metal from any unit
 bias cell          reference, Widlar cell and tail reference on the axis,
                    PMOS mirror as one interdigitated row
-driver bypass      cbda on the axis over the tail rows, its feed resistor
-                   xrfda beside the cascode base pin
+driver bypass      cbda on the axis below the tail rows, over the tail
+                   resistors and the switch, its feed resistor xrfda beside
+                   the cascode base pin
 doubler bypass     xrffd, cbfd and xrdfd above the doubler beside the cascode
                    base pin
 =================  ===========================================================

@@ -1036,3 +1036,50 @@ end beside the bias strap. The doubler is driven harder after the redraw,
 probably through the extra capacitance between the two sides of da_out: the
 output, the band's lowest point and the doubler current rise, and unit_peak
 and the doubler current rows, already listed as missed, read higher.
+
+That K has since been won back, and more, without touching a DC path. The
+bypass capacitor cbda moved 16.4 um down the axis, from over the tail rows to
+over the tail resistors and the switch, so that its ground plate no longer
+covers the tail columns. Its ground track now runs over the switch's ground
+bar instead of the resistor heads, with the same 0.8 um of metal 4 and via3
+cuts to the spines as before. The tail loses 2.7 fF to ground and etf 2.2 fF
+in total, while the switch drain, rng and vb_da, which only move at low
+frequency, gain 0.6 to 1.2 fF. The cb column and its stub are narrowed from 1
+to 0.4 um of metal 3 up to the pin, which takes 0.12 and 0.10 fF from da_out_p
+and da_out_n to cas_da. The paths of ``make density`` read as before. Running
+cb on metal 2 under the bands coupled more, not less, and leaving out the stub
+would give another 0.01 of K but leaves cas_da without its mirror image.
+
+The figures come from the extraction and from ``signoff sim`` on it (stability
+and stability_strap at the three cold corners, the chain at tt without
+samples), after the redraw and now:
+
+============================  =======  =====
+Figure                        Redrawn  Now
+============================  =======  =====
+tail to ground, fF            16.19    13.47
+tail, fF                      32.44    29.72
+da_out_p to cas_da, fF        0.49     0.37
+da_out_n to cas_da, fF        0.44     0.33
+da_out_p, fF                  19.02    18.96
+da_out_n, fF                  18.88    18.82
+cas_da, fF                    11.83    11.11
+etf, fF                       27.53    25.37
+ets, fF                       13.29    12.95
+K at ff_cold                  1.562    1.743
+mu at ff_cold                 1.135    1.167
+K at xfss_26_cold             1.128    1.282
+mu at xfss_26_cold            1.035    1.072
+K at xfss_24_cold             1.154    1.306
+mu at xfss_24_cold            1.042    1.077
+strap K at xfss_26_cold       1.127    1.281
+strap mu at xfss_26_cold      1.035    1.072
+pout_high at tt, dBm          5.52     5.48
+pout_low at tt, dBm           -0.90    -0.99
+idbl_high at tt, mA           8.98     8.91
+pdc_high at tt, mW            46.89    46.73
+============================  =======  =====
+
+K and mu at ff_cold are now above their values before the redraw, and the
+lowest K of the three cold corners rises by 0.15 at xfss_26_cold. The band at
+ss_hot and the unit bench at ff_hot were not run again.

@@ -97,14 +97,19 @@ proc draw_core {} {
     core::pad -8.0 65.14 66.6
     core::drop 36.3 $bias_y 66.6
     core::track 66.6 -8.0 36.3
-    # the bypass sits on the axis over the tail rows, so both sides see it alike
-    draw::device cap_cmim xcbda 0.0 27.0 w 20.0 l 20.0
-    draw::rect m6 -1.0 36.6 1.0 67.6
+    # the bypass sits on the axis, so both sides see it alike. It stays below the tail
+    # rows, over the tail resistors and the switch, because its ground plate over the
+    # tail columns cost the driver's K
+    draw::device cap_cmim xcbda 0.0 10.6 w 20.0 l 20.0
+    draw::rect m6 -1.0 18.0 1.0 67.6
     core::cut m5 0.0 66.6 2.0 2.0
     foreach layer {via5 via4} { core::cut $layer 0.0 66.6 }
-    set ybottom [core::cap_bottom 0.0 27.0 20.0 -1]
-    core::track $ybottom -17.5 17.5
-    foreach side {-1 1} { core::cut via3 [expr {$side * 17.5}] $ybottom 0.6 0.6 }
+
+    # plate ground on a track over the switch's ground bar
+    set yground 2.0
+    core::cut via4 0.0 $yground
+    core::track $yground -17.5 17.5
+    foreach side {-1 1} { core::cut via3 [expr {$side * 17.5}] $yground 0.6 0.6 }
 
     # doubler cascode base feed, its bypass and the damping resistor above the row
     set ycb [expr {$top + 1.6}]

@@ -303,12 +303,14 @@ proc draw_driver {} {
         ::driver::mrect $side via2 4.65 [expr {$yrts + 0.77}] 5.55 [expr {$yrts + 1.9}]
     }
 
-    # metal3 columns; vb is narrow between its pins to keep its coupling to its neighbours small
+    # metal3 columns; vb and cb are narrow between their pins to keep their coupling to
+    # their neighbours small, cb most of all where the output bands cross it
     set yjog [expr {$yswitch + 2.2}]
     ::driver::rect m3 -0.5 0 0.5 1.2
     ::driver::rect m3 -0.2 0 0.2 $top
     ::driver::rect m3 -0.5 [expr {$top - 1.2}] 0.5 $top
-    ::driver::rect m3 -2.0 [expr {$ycasc - 1.5}] -1.0 $top
+    ::driver::rect m3 -1.7 [expr {$ycasc - 1.5}] -1.3 $top
+    ::driver::rect m3 -2.0 [expr {$top - 1.2}] -1.0 $top
 
     # nt and rng step out to midway between units across the cascodes, so that they pass
     # over both sides alike, and run between the fixed and switched taps below the pair
@@ -323,7 +325,7 @@ proc draw_driver {} {
 
     # a cb stub at the mirror place of the cb column, so that both output
     # sides run under the same metal3
-    ::driver::rect m3 1.0 [expr {$ycasc - 1.5}] 2.0 [expr {[lindex $ystep 1] + 0.4}]
+    ::driver::rect m3 1.3 [expr {$ycasc - 1.5}] 1.7 [expr {[lindex $ystep 1] + 0.4}]
 
     # column taps
     foreach y $ytail {

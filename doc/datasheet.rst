@@ -60,7 +60,7 @@ Results
 
 Every figure in this section is from the extracted core (capacitance only, MOS
 fingers merged) inside the coil models, made by ``signoff run`` in the
-``.ci/run`` of commit 86e16ee in a fresh clone. The table and the curves are
+``.ci/run`` of commit 02797f5 in a fresh clone. The table and the curves are
 generated from that run by ``make datasheet`` (doc/results.py and
 doc/plots.py). Rows named after the locked limits are the specification's, the
 others are the project's own. Worst is the worst of the five corners, or of
@@ -72,7 +72,8 @@ corner.
 
 The doubler current rows are missed at tt and recorded as out of reach with
 three attempts (doc/attempts). unit_peak is missed at ff_hot and stays on the
-pending list. pdc_high_mismatch is a stretch row: the spread of the DC power
+pending list with three recorded attempts, the last of which shows that more
+pair units bring it under 3 mA once the pair row is redrawn. pdc_high_mismatch is a stretch row: the spread of the DC power
 under mismatch comes from the single reference and Widlar devices of the bias
 cell.
 
@@ -126,8 +127,8 @@ Added phase noise
 The model bench's figures at the five corners are below, from the same run.
 The transistor columns are the model bench's own chain run. The model's
 rejection is its mean and its median worst of 20 draws, worst of the three
-inputs. The chain's 20 mismatch samples at tt gave a mean of 54.5 and
-54.1 dBc and a worst of 42.6 and 41.8 dBc in the high and low range.
+inputs. The chain's 20 mismatch samples at tt gave a mean of 54.4 and
+53.9 dBc and a worst of 42.2 and 41.7 dBc in the high and low range.
 
 .. list-table::
    :header-rows: 1
@@ -141,48 +142,48 @@ inputs. The chain's 20 mismatch samples at tt gave a mean of 54.5 and
      - Model rejection high, mean / worst of 20 (dBc)
      - Floor high (dBc/Hz, estimate)
    * - tt
-     - 5.56
-     - 5.28
-     - -1.48
-     - -1.38
-     - 0.27
+     - 5.85
+     - 5.48
+     - -1.08
+     - -1.02
+     - 0.37
      - 56.0 / 44.6
      - -154.9
    * - ss_cold
-     - 3.10
-     - 2.62
-     - -3.92
-     - -3.91
-     - 0.48
-     - 56.5 / 44.9
-     - -155.0
+     - 3.38
+     - 2.82
+     - -3.55
+     - -3.55
+     - 0.56
+     - 56.5 / 45.0
+     - -154.9
    * - ss_hot
-     - 2.79
-     - 2.02
-     - -4.11
-     - -4.13
-     - 0.77
-     - 51.3 / 39.9
+     - 3.12
+     - 2.28
+     - -3.69
+     - -3.71
+     - 0.83
+     - 51.3 / 39.8
      - -155.1
    * - ff_cold
-     - 6.82
-     - 7.05
-     - 1.62
-     - 1.95
-     - 0.33
-     - 51.1 / 39.7
+     - 6.86
+     - 7.07
+     - 1.64
+     - 1.90
+     - 0.25
+     - 50.9 / 39.6
      - -154.2
    * - ff_hot
-     - 6.69
-     - 6.89
-     - 1.90
-     - 2.04
-     - 0.19
-     - 48.6 / 37.3
+     - 6.78
+     - 6.99
+     - 2.20
+     - 2.26
+     - 0.22
+     - 48.3 / 37.1
      - -154.9
 
 Across the band the model follows the transistors' slope but reads up to
-1.3 dB high at 64 GHz out (ss_hot), because its conversion admittance is taken
+1.4 dB high at 64 GHz out (ss_hot), because its conversion admittance is taken
 at 30 GHz in only. The model_error row judges 60 GHz.
 
 .. image:: rejection.png
@@ -213,26 +214,26 @@ the largest instantaneous values of each HBT group under 0 dBm drive at
      - 0.71
      - yes
    * - driver cascode
-     - 1.49
-     - 0.77
+     - 1.48
+     - 0.76
      - 1.09
      - 1.12
      - yes
    * - driver tail (fixed, switched)
-     - 0.63, 0.57
+     - 0.62, 0.57
      - -0.18
      - 0.54, 0.48
      - 0.46, 0.42
      - yes
    * - doubler pair
      - 1.46
-     - 1.08
+     - 1.09
      - 1.26
      - 1.36
      - yes
    * - doubler cascode
-     - 2.30
-     - 1.66
+     - 2.33
+     - 1.69
      - 1.24
      - 1.23
      - Vce above 1.6 V for part of each cycle, Vcb inside 5.1 V
@@ -244,14 +245,15 @@ the largest instantaneous values of each HBT group under 0 dBm drive at
      - yes
 
 The peaks and the averaged Vce are from the drive bench and the quiescent Vce
-from the dcop bench, both at ff_hot with a 2.6 V supply in the same run. The
+from the dcop bench, both at ff_hot with a 2.6 V supply in the .ci/run of
+commit 02797f5. The
 pair's and the cascode's n side and the second cascode mirror the groups
 shown. The quiescent Vce is held by the vce_max row and the averaged Vce by
 the drive_vce row at every corner.
 
 The doubler cascode's collector swings about 1 V at 60 GHz, so its Vce peaks
 above 1.6 V for a few picoseconds of each cycle. Its base is held at AC ground
-by the bypass next to the device, so the collector-base junction, at 1.66 V
+by the bypass next to the device, so the collector-base junction, at 1.69 V
 against 5.1 V, and not the open-base Vce rating bounds it. Its cycle-averaged
 Vce is 1.24 V. The other groups stay inside every rating.
 

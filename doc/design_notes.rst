@@ -715,7 +715,9 @@ at tt, 2.01 mA at ss_hot, 2.98 mA at ff_cold, 3.12 mA at ff_hot and 3.40 mA at
 xfss_24_hot (the low range at most 1.75 mA; ``signoff sim`` of the unit bench
 at commit c503498 on the extraction). The .ci/run of 86e16ee, on the layout
 redrawn for current, reads 2.53 mA at tt and 3.11 mA at ff_hot, so the row
-stays pending. The
+stays pending. After the driver's DC routing was redrawn the doubler is driven
+a little harder, and the .ci/run of 02797f5 reads 2.60 mA at tt and 3.18 mA
+at ff_hot. The
 bench keeps the drive bench's 0.8 ps step for its CPU time, and that step
 reads low at the fast corners, because the gear integration damps the driver's
 harmonics: ff_cold reads 3.15 mA at 0.15 ps and ff_hot 3.19 mA at 0.25 ps

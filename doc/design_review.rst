@@ -220,9 +220,11 @@ output network, tail and cascode bypass changes.
        corner and temperature behaviour and give pout_high from -2.0 dBm
        (ss_hot) to +6.2 dBm (ff_hot), with ff_cold at +4.0 dBm. ss_hot is the
        weakest corner, so the shunt's rise with temperature helps rather than
-       hurts. The unit current density at ss_hot is not measured and stays on
-       the pending list.
-     - chain (pout_high, pout_low), powerup (function); unit_density (listed)
+       hurts. The unit bench measures the peak current of one pair unit at
+       every corner (unit_peak): 2.07 mA at ss_hot and 3.18 mA at ff_hot in
+       the .ci/run of 02797f5, so the row stays pending at the fast corners.
+     - chain (pout_high, pout_low), powerup (function), unit (unit_peak,
+       pending)
    * - M2
      - serious
      - No bench runs the model, the driver's .noise or the model's agreement

@@ -45,7 +45,7 @@ from the GDS by `make layout-png` (layout/png.py).
 
 Every figure below is from the extracted core (capacitance only, MOS fingers
 merged) inside the coil networks, made by `signoff run` in a `.ci/run` of
-commit 86e16ee in a fresh clone; the tables were written from that run's
+commit 02797f5 in a fresh clone; the tables were written from that run's
 values by doc/results.py. Worst is the worst of the five locked corners (tt,
 ss_cold, ss_hot, ff_cold, ff_hot) or of the 20 fixed-seed mismatch samples
 at tt. The rejection rows are also the worst of 28.5, 30 and 32 GHz in. Rows
@@ -58,45 +58,45 @@ bench's own chain run at the same corner. The datasheet
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| pout_high | at least -4 dBm | 5.285 | 2.018 | ss_hot | met |
-| pout_low | at least -12 dBm | -1.354 | -4.138 | ss_hot | met |
-| rejection_high | at least 25 dBc |  | 42.58 | tt sample 6 | met |
-| rejection_low | at least 25 dBc |  | 41.82 | tt sample 6 | met |
-| flatness | at most 3 dB | 0.6072 | 1.62 | ss_hot | met |
-| pdc_high | at most 50 mW | 46.04 | 46.04 | tt | met |
-| rollett_k | at least 1 | 2.264 | 1.642 | ff_cold | met |
-| model_error | at most 1 dB | 0.2727 | 0.7692 | ss_hot | met |
-| rejection_high_stretch | at least 35 dBc |  | 42.58 | tt sample 6 | met (stretch) |
-| rejection_low_stretch | at least 35 dBc |  | 41.82 | tt sample 6 | met (stretch) |
+| pout_high | at least -4 dBm | 5.477 | 2.283 | ss_hot | met |
+| pout_low | at least -12 dBm | -0.9892 | -3.716 | ss_hot | met |
+| rejection_high | at least 25 dBc |  | 42.24 | tt sample 6 | met |
+| rejection_low | at least 25 dBc |  | 41.71 | tt sample 6 | met |
+| flatness | at most 3 dB | 0.6268 | 1.753 | ss_hot | met |
+| pdc_high | at most 50 mW | 46.73 | 46.73 | tt | met |
+| rollett_k | at least 1 | 2.364 | 1.743 | ff_cold | met |
+| model_error | at most 1 dB | 0.3715 | 0.8329 | ss_hot | met |
+| rejection_high_stretch | at least 35 dBc |  | 42.24 | tt sample 6 | met (stretch) |
+| rejection_low_stretch | at least 35 dBc |  | 41.71 | tt sample 6 | met (stretch) |
 | vce_max | at most 1.5 V | 1.297 | 1.362 | ff_hot vdd=2.6 | met |
-| function_tt | at least -4 dBm | 5.253 | 5.253 | tt | met |
-| function | at least -4 dBm | 5.253 | 1.941 | ss_hot | met |
-| edwards_mu | at least 1 | 1.222 | 1.156 | ff_cold | met |
-| quiet | at most -60 dBm | -181.1 | -173.1 | ff_cold | met |
-| drive_vce | at most 1.5 V | 1.323 | 1.383 | ss_cold vdd=2.6 | met |
+| function_tt | at least -4 dBm | 5.447 | 5.447 | tt | met |
+| function | at least -4 dBm | 5.447 | 2.204 | ss_hot | met |
+| edwards_mu | at least 1 | 1.188 | 1.167 | ff_cold | met |
+| quiet | at most -60 dBm | -181.1 | -173 | ff_cold | met |
+| drive_vce | at most 1.5 V | 1.322 | 1.382 | ss_cold vdd=2.6 | met |
 | noref_vce | at most 1.5 V | 1.344 | 1.411 | ss_hot vdd=2.6 | met |
-| range_open | at most 2 % | 0.1401 | 0.1662 | ff_cold | met |
+| range_open | at most 2 % | 0.14 | 0.1661 | ff_cold | met |
 | driver_current_high | at most 10 mA | 7.403 | 8.807 | ff_hot | met |
-| driver_current_low | at most 8 mA | 5.351 | 6.426 | ff_hot | met |
-| doubler_current_high | at most 6.5 mA | 8.64 | 8.64 | tt | missed |
-| doubler_current_low | at most 4 mA | 4.458 | 4.458 | tt | missed |
-| spur | at most -50 dBm | -72.31 | -55.93 | ff_cold | met |
+| driver_current_low | at most 8 mA | 5.35 | 6.426 | ff_hot | met |
+| doubler_current_high | at most 6.5 mA | 8.914 | 8.914 | tt | missed |
+| doubler_current_low | at most 4 mA | 4.637 | 4.637 | tt | missed |
+| spur | at most -50 dBm | -73.58 | -60.7 | ff_hot | met |
 | kick_decay | at least 20 dB | 49.83 | 48.37 | ss_hot | met |
-| band_pout_min | at least -4 dBm | 4.704 | 0.6223 | ss_hot | met |
-| chain_drift | at most 0.1 dB | 0.00889 | 0.02213 | ff_cold | met |
-| band_drift | at most 0.1 dB | 0.0001007 | 0.009906 | ss_hot | met |
-| powerup_drift | at most 0.1 dB | 0.007509 | 0.01039 | ff_cold | met |
-| strap_spur | at most -50 dBm | -67.06 | -61.93 | ff_cold | met |
-| strap_rollett_k | at least 1 | 2.262 | 1.64 | ff_cold | met |
-| strap_edwards_mu | at least 1 | 1.222 | 1.155 | ff_cold | met |
-| model_pout_high | at least -4 dBm | 5.558 | 2.787 | ss_hot | met |
-| model_pout_low | at least -12 dBm | -1.476 | -4.112 | ss_hot | met |
-| pout_high_mismatch | at least -4 dBm |  | 2.941 | tt sample 7 | met |
-| pout_low_mismatch | at least -12 dBm |  | -4.475 | tt sample 7 | met |
-| pdc_high_mismatch | at most 50 mW |  | 58.79 | tt sample 13 | missed (stretch) |
+| band_pout_min | at least -4 dBm | 4.877 | 0.8036 | ss_hot | met |
+| chain_drift | at most 0.1 dB | 0.009511 | 0.01315 | ff_cold | met |
+| band_drift | at most 0.1 dB | 0.000353 | 0.009569 | ss_hot | met |
+| powerup_drift | at most 0.1 dB | 0.006883 | 0.008397 | ff_cold | met |
+| strap_spur | at most -50 dBm | -69.9 | -62.84 | ff_cold | met |
+| strap_rollett_k | at least 1 | 2.362 | 1.742 | ff_cold | met |
+| strap_edwards_mu | at least 1 | 1.188 | 1.166 | ff_cold | met |
+| model_pout_high | at least -4 dBm | 5.849 | 3.116 | ss_hot | met |
+| model_pout_low | at least -12 dBm | -1.084 | -3.685 | ss_hot | met |
+| pout_high_mismatch | at least -4 dBm |  | 2.938 | tt sample 7 | met |
+| pout_low_mismatch | at least -12 dBm |  | -4.48 | tt sample 7 | met |
+| pdc_high_mismatch | at most 50 mW |  | 56.94 | tt sample 13 | missed (stretch) |
 | oneport_fd_out | at least 0 ohm | 5.803 | 5.794 | ss_hot | met |
 | oneport_cas_fd | at least 0 ohm | 2236 | 2016 | ff_cold | met |
-| unit_peak | at most 3 mA | 2.53 | 3.115 | ff_hot | missed |
+| unit_peak | at most 3 mA | 2.595 | 3.175 | ff_hot | missed |
 
 signoff/crossed.toml holds the two crossings where the first schematic
 failed, and signoff/core.toml the drawn core alone (DRC with no violation,
@@ -105,16 +105,16 @@ planted layout fault), in the same run:
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| crossed_pout_high | at least -4 dBm |  | 1.734 | xsff_24_hot | met |
-| crossed_pout_low | at least -12 dBm |  | -4.458 | xsff_24_hot | met |
+| crossed_pout_high | at least -4 dBm |  | 1.963 | xsff_24_hot | met |
+| crossed_pout_low | at least -12 dBm |  | -4.111 | xsff_24_hot | met |
 | crossed_driver_current_high | at most 10 mA |  | 8.008 | xsff_24_hot | met |
 | crossed_driver_current_low | at most 8 mA |  | 5.971 | xsff_24_hot | met |
-| crossed_spur | at most -50 dBm |  | -58.63 | xfss_24_hot | met |
-| crossed_drift | at most 0.1 dB |  | 0.01337 | xfss_24_hot | met |
-| crossed_rollett_k | at least 1 |  | 1.667 | xfss_24_hot | met |
-| crossed_edwards_mu | at least 1 |  | 1.153 | xfss_24_hot | met |
-| crossed_strap_rollett_k | at least 1 |  | 1.665 | xfss_24_hot | met |
-| crossed_strap_edwards_mu | at least 1 |  | 1.153 | xfss_24_hot | met |
+| crossed_spur | at most -50 dBm |  | -63.66 | xfss_24_hot | met |
+| crossed_drift | at most 0.1 dB |  | 0.01246 | xsff_24_hot | met |
+| crossed_rollett_k | at least 1 |  | 1.746 | xfss_24_hot | met |
+| crossed_edwards_mu | at least 1 |  | 1.161 | xfss_24_hot | met |
+| crossed_strap_rollett_k | at least 1 |  | 1.744 | xfss_24_hot | met |
+| crossed_strap_edwards_mu | at least 1 |  | 1.161 | xfss_24_hot | met |
 | core_vce | at most 1.5 V | 1.297 | 1.362 | ff_hot vdd=2.6 | met |
 
 All three planted faults were caught in that run: a doubler cascode divider
@@ -123,10 +123,10 @@ rsil (model_pout_high) and an open nt join in the layout script (lvs).
 
 Rows marked missed stand in [signoff/pending](signoff/pending) with their
 reason. The doubler current rows are recorded as out of reach (doc/attempts).
-unit_peak misses at ff_hot. `make density` checks the core's main DC paths
-against the kit's current limits, and every path holds since the driver's DC
-routing was redrawn. The tables above come from the run before that redraw;
-the design notes give the redraw's figures from single benches.
+unit_peak misses at ff_hot; its three recorded attempts (doc/attempts) show
+that more pair units bring it under 3 mA, which needs the pair row redrawn.
+`make density` checks the core's main DC paths against the kit's current
+limits, and every path holds since the driver's DC routing was redrawn.
 
 ## Ports
 
@@ -204,17 +204,16 @@ first:
 
 ## Run time
 
-A whole `.ci/run` of commit e850d37 in a fresh clone (`git clone . /tmp/clone`,
-`time env HOME=$(mktemp -d) bash .ci/run`), on an 8-core machine with at most
-four signoff jobs and nothing else running, took 43 min 16 s of wall time and
-143.1 CPU-minutes (142.0 user and 1.1 sys). Its figures equal those of the
-86e16ee run quoted above; with no ../shared beside that clone its lock check
-read N/A, while the 86e16ee run, made beside it, passed the lock. The limit is
-150 CPU-minutes, so the margin is small (86e16ee took 147.7).
-The chain's 25 runs take about a third of it, the model bench and its planted
-fault about a quarter (each runs the held block run and a chain run at the
-five corners), and quiet, powerup, strap and band most of the rest. On a
-2-core machine the run would take about 75 minutes, an estimate that was not
-run. The cheapest saving left is to take the unit bench's peak current from
-the drive bench's run, which has the same timeline.
-
+A whole `.ci/run` of commit 02797f5 in a fresh clone beside the shared
+folder (`git clone`, then `time env HOME=$(mktemp -d) CI=true bash .ci/run`),
+on an 8-core machine with at most four signoff jobs and nothing else running,
+took 71 min 53 s of wall time and 240.0 CPU-minutes (238.3 user and 1.7 sys),
+and passed the lock. A fresh clone of 9aeb157 took 66 min 21 s and
+221 CPU-minutes on an 8-core machine, and the same commit's landing run took
+42.7 minutes on another, so machines differ by about 1.5 times in speed;
+9aeb157 was not timed again on this run's machine. Runs are compared by CPU time on
+one machine. The chain's 27 runs and the model bench with its planted fault
+make up most of the time, and quiet, powerup, strap and band most of the
+rest. CI aims at 30 minutes on 8 cores, which this run misses by a factor of
+2.4. On a 2-core machine of the slower kind the run would take about two
+hours, as long as CI's cut, an estimate that was not run.

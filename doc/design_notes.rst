@@ -1085,3 +1085,13 @@ pdc_high at tt, mW            46.89    46.73
 K and mu at ff_cold are now above their values before the redraw, and the
 lowest K of the three cold corners rises by 0.15 at xfss_26_cold. The band at
 ss_hot and the unit bench at ff_hot were not run again.
+
+``make crossings`` on this layout (commit 620732d, the layout of the .ci/run
+of 02797f5) held every row at all sixteen crossed corners except those
+that are judged at tt alone and unit_peak. The lowest K and mu are 1.282 and
+1.072 (xfss_26_cold), the band's lowest point is -0.13 dBm and pout_high
+1.46 dBm (xsfs_24_hot), flatness reaches 2.15 dB (xsff_24_hot), the spur
+-58.4 dBm (xfff_24_cold), vce_max 1.37 V, drive_vce 1.39 V and noref_vce
+1.43 V. unit_peak reaches 3.52 mA at xfss_26_hot and misses at seven of the
+sixteen crossings. The DC power reaches 58.2 mW and the doubler 12.0 mA at
+the fast-HBT crossings, where no row judges them.

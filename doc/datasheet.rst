@@ -60,7 +60,7 @@ Results
 
 Every figure in this section is from the extracted core (capacitance only, MOS
 fingers merged) inside the coil models, made by ``signoff run`` in the
-``.ci/run`` of commit 02797f5 in a fresh clone. The table and the curves are
+``.ci/run`` of commit bcdcbea in a fresh clone. The table and the curves are
 generated from that run by ``make datasheet`` (doc/results.py and
 doc/plots.py). Rows named after the locked limits are the specification's, the
 others are the project's own. Worst is the worst of the five corners, or of
@@ -246,7 +246,7 @@ the largest instantaneous values of each HBT group under 0 dBm drive at
 
 The peaks and the averaged Vce are from the drive bench and the quiescent Vce
 from the dcop bench, both at ff_hot with a 2.6 V supply in the .ci/run of
-commit 02797f5. The
+commit bcdcbea. The
 pair's and the cascode's n side and the second cascode mirror the groups
 shown. The quiescent Vce is held by the vce_max row and the averaged Vce by
 the drive_vce row at every corner.

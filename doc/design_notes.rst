@@ -716,7 +716,7 @@ xfss_24_hot (the low range at most 1.75 mA; ``signoff sim`` of the unit bench
 at commit c503498 on the extraction). The .ci/run of 86e16ee, on the layout
 redrawn for current, reads 2.53 mA at tt and 3.11 mA at ff_hot, so the row
 stays pending. After the driver's DC routing was redrawn the doubler is driven
-a little harder, and the .ci/run of 02797f5 reads 2.60 mA at tt and 3.18 mA
+a little harder, and the .ci/run of bcdcbea reads 2.60 mA at tt and 3.18 mA
 at ff_hot. The
 bench keeps the drive bench's 0.8 ps step for its CPU time, and that step
 reads low at the fast corners, because the gear integration damps the driver's
@@ -1086,8 +1086,8 @@ K and mu at ff_cold are now above their values before the redraw, and the
 lowest K of the three cold corners rises by 0.15 at xfss_26_cold. The band at
 ss_hot and the unit bench at ff_hot were not run again.
 
-``make crossings`` on this layout (commit 620732d, the layout of the .ci/run
-of 02797f5) held every row at all sixteen crossed corners except those
+``make crossings`` on this layout (commit 882db1d, the layout of the .ci/run
+of bcdcbea) held every row at all sixteen crossed corners except those
 that are judged at tt alone and unit_peak. The lowest K and mu are 1.282 and
 1.072 (xfss_26_cold), the band's lowest point is -0.13 dBm and pout_high
 1.46 dBm (xsfs_24_hot), flatness reaches 2.15 dB (xsff_24_hot), the spur

@@ -222,7 +222,7 @@ output network, tail and cascode bypass changes.
        weakest corner, so the shunt's rise with temperature helps rather than
        hurts. The unit bench measures the peak current of one pair unit at
        every corner (unit_peak): 2.07 mA at ss_hot and 3.18 mA at ff_hot in
-       the .ci/run of 02797f5, so the row stays pending at the fast corners.
+       the .ci/run of bcdcbea, so the row stays pending at the fast corners.
      - chain (pout_high, pout_low), powerup (function), unit (unit_peak,
        pending)
    * - M2

@@ -45,7 +45,7 @@ from the GDS by `make layout-png` (layout/png.py).
 
 Every figure below is from the extracted core (capacitance only, MOS fingers
 merged) inside the coil networks, made by `signoff run` in a `.ci/run` of
-commit 02797f5 in a fresh clone; the tables were written from that run's
+commit bcdcbea in a fresh clone; the tables were written from that run's
 values by doc/results.py. Worst is the worst of the five locked corners (tt,
 ss_cold, ss_hot, ff_cold, ff_hot) or of the 20 fixed-seed mismatch samples
 at tt. The rejection rows are also the worst of 28.5, 30 and 32 GHz in. Rows
@@ -204,8 +204,9 @@ first:
 
 ## Run time
 
-A whole `.ci/run` of commit 02797f5 in a fresh clone beside the shared
-folder (`git clone`, then `time env HOME=$(mktemp -d) CI=true bash .ci/run`),
+A whole `.ci/run` of commit bcdcbea in a fresh clone beside the shared
+folder (run under an earlier hash of the same tree, before a commit message
+was reworded) (`git clone`, then `time env HOME=$(mktemp -d) CI=true bash .ci/run`),
 on an 8-core machine with at most four signoff jobs and nothing else running,
 took 71 min 53 s of wall time and 240.0 CPU-minutes (238.3 user and 1.7 sys),
 and passed the lock. A fresh clone of 9aeb157 took 66 min 21 s and

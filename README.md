@@ -209,12 +209,14 @@ folder (run under an earlier hash of the same tree, before a commit message
 was reworded) (`git clone`, then `time env HOME=$(mktemp -d) CI=true bash .ci/run`),
 on an 8-core machine with at most four signoff jobs and nothing else running,
 took 71 min 53 s of wall time and 240.0 CPU-minutes (238.3 user and 1.7 sys),
-and passed the lock. A fresh clone of 9aeb157 took 66 min 21 s and
-221 CPU-minutes on an 8-core machine, and the same commit's landing run took
-42.7 minutes on another, so machines differ by about 1.5 times in speed;
-9aeb157 was not timed again on this run's machine. Runs are compared by CPU time on
+and passed the lock. A fresh clone of 9aeb157, run the same way on the same
+machine about 40 minutes later with only a one-minute pytest run beside it,
+took 79 min 32 s and 265.8 CPU-minutes (263.8 user and 1.9 sys). That commit took 66 min 21 s and 221 CPU-minutes on
+another 8-core machine and 42.7 minutes at its landing on a third, so machines
+differ by about 1.5 times in speed. Runs are compared by CPU time on
 one machine. The chain's 27 runs and the model bench with its planted fault
 make up most of the time, and quiet, powerup, strap and band most of the
-rest. CI aims at 30 minutes on 8 cores, which this run misses by a factor of
-2.4. On a 2-core machine of the slower kind the run would take about two
+rest. The change since 9aeb157 takes about 10 % less CPU time on this
+machine. CI aims at 30 minutes on 8 cores, which this run misses by a factor
+of 2.4. On a 2-core machine of the slower kind the run would take about two
 hours, as long as CI's cut, an estimate that was not run.
